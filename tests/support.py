@@ -35,13 +35,17 @@ def write_wrdata(path, scale, columns):
     return path
 
 
-def run_post(*args, env=None):
+def run_module(module, *args, env=None):
     environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
     environment.setdefault("OPENBLAS_NUM_THREADS", "1")
     environment.update(env or {})
     return subprocess.run(
-        [sys.executable, "-m", "tia.post", *map(str, args)],
+        [sys.executable, "-m", module, *map(str, args)],
         cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
+
+
+def run_post(*args, env=None):
+    return run_module("tia.post", *args, env=env)
 
 
 def figures(stdout):

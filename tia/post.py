@@ -120,19 +120,25 @@ def bench_step(folder, args, report):
                           measure.overshoot_pct(data["time"], data["v(out)"], args.at))
 
 
+def read_loop_gain(folder, name):
+    """Frequency and Tian's loop gain of one range of a loop bench run."""
+    columns = dict(scale="frequency", cplx=["v(x)", "i(vprobe)"])
+    voltage_run = read_wrdata(Path(folder) / f"loop_{name}_v.txt", **columns)
+    current_run = read_wrdata(Path(folder) / f"loop_{name}_i.txt", **columns)
+    freq = voltage_run["frequency"]
+    other = current_run["frequency"]
+    if len(freq) != len(other) or not np.allclose(freq, other, rtol=1e-6, atol=0):
+        raise MeasurementError(f"loop_{name}_v.txt and loop_{name}_i.txt differ in frequency")
+    loop_gain = measure.loop_gain_tian(
+        voltage_run["v(x)"], voltage_run["i(vprobe)"],
+        current_run["v(x)"], current_run["i(vprobe)"])
+    return freq, loop_gain
+
+
 def bench_loop(folder, args, report):
     for name in ("high", "low"):
         with report.attempt(f"pm_{name}_deg"):
-            columns = dict(scale="frequency", cplx=["v(x)", "i(vprobe)"])
-            voltage_run = read_wrdata(folder / f"loop_{name}_v.txt", **columns)
-            current_run = read_wrdata(folder / f"loop_{name}_i.txt", **columns)
-            freq = voltage_run["frequency"]
-            other = current_run["frequency"]
-            if len(freq) != len(other) or not np.allclose(freq, other, rtol=1e-6, atol=0):
-                raise MeasurementError(f"loop_{name}_v.txt and loop_{name}_i.txt differ in frequency")
-            loop_gain = measure.loop_gain_tian(
-                voltage_run["v(x)"], voltage_run["i(vprobe)"],
-                current_run["v(x)"], current_run["i(vprobe)"])
+            freq, loop_gain = read_loop_gain(folder, name)
             report.figure(f"pm_{name}_deg", measure.phase_margin(freq, loop_gain))
 
 
