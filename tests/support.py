@@ -28,7 +28,7 @@ def write_wrdata(path, scale, columns):
         else:
             names.append(name)
             blocks.append(values.astype(float))
-    lines = [" " + "".join(f"{name:<16}" for name in names)]
+    lines = [" " + "".join(f"{name:<15} " for name in names)]
     for row in np.column_stack(blocks):
         lines.append(" " + "".join(f"{value: .8e} " for value in row))
     Path(path).write_text("\n".join(lines) + "\n")

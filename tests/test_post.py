@@ -6,6 +6,7 @@ import pytest
 from support import CASES, figures, log_sweep, run_post, write_wrdata
 from test_burst import received
 from test_loop import ideal_phase_margin
+from test_noise_shares import write_noise_shares
 from tia.prbs import prbs7
 
 
@@ -127,6 +128,8 @@ BENCHES = {
         "ac_high.txt": ["zt_high_dbohm", "bw_high_mhz", "zt_step_db"],
         "ac_low.txt": ["zt_low_dbohm", "bw_low_mhz", "zt_step_db"]}),
     "noise": (write_noise, [], {"noise_high.txt": ["in_rms_na"], "zt_noise.txt": ["in_rms_na"]}),
+    "noise_shares": (write_noise_shares, [], {
+        "noise_devices.txt": ["rf1_na", "total_na"], "zt_noise.txt": ["rf1_na", "total_na"]}),
     "s22": (write_s22, [], {"s22_high.txt": ["s22_high_db"], "s22_low.txt": ["s22_low_db"]}),
     "wake": (write_wake, ["--release", "100e-9"], {
         "wake.txt": ["settle_ns"], "wake_ref.txt": ["settle_ns"]}),

@@ -71,6 +71,16 @@ def test_broken_file(tmp_path, fault):
         read_wrdata(path, "time", real=["v(out)"])
 
 
+def test_repeated_scale(tmp_path):
+    freq = log_sweep(1e6, 1e9)
+    columns = {"frequency": freq, "onoise": np.full(len(freq), 1e-9)}
+    path = write_wrdata(tmp_path / "all.txt", ("frequency", freq), columns)
+    data = read_wrdata(path, "frequency", real=["onoise"], repeated_scale=True)
+    assert list(data) == ["frequency", "onoise"]
+    with pytest.raises(MeasurementError, match="scale appears twice"):
+        read_wrdata(path)
+
+
 def test_missing_file(tmp_path):
     with pytest.raises(MeasurementError, match="missing"):
         read_wrdata(tmp_path / "gone.txt")

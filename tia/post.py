@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure
+from . import measure, noise_shares
 from .measure import MeasurementError, NotSettled
 from .prbs import prbs7
 
@@ -89,6 +89,14 @@ def bench_noise(folder, args, report):
         output = measure.integrated_noise(noise["frequency"], noise["onoise_spectrum"], F_STOP)
         zt = measure.zt_at(gain["frequency"], gain["v(out)"], F_REF)
         report.figure("in_rms_na", output / zt * 1e9)
+
+
+def bench_noise_shares(folder, args, report):
+    with report.attempt("noise shares"):
+        result = noise_shares.read_run(folder)
+        for share in result.groups:
+            report.figure(f"{share.key}_na", share.rms * 1e9)
+        report.figure("total_na", result.total * 1e9)
 
 
 def bench_s22(folder, args, report):
@@ -220,6 +228,7 @@ def bench_burst(folder, args, report):
 BENCHES = {
     "ac": (bench_ac, "transimpedance and bandwidth, both ranges"),
     "noise": (bench_noise, "input-referred noise current to 250 MHz"),
+    "noise_shares": (bench_noise_shares, "input-referred noise of each block to 250 MHz"),
     "s22": (bench_s22, "worst output reflection to 250 MHz, both ranges"),
     "wake": (bench_wake, "settling of the output after power-down release"),
     "step": (bench_step, "step overshoot, both ranges"),

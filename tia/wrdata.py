@@ -15,12 +15,14 @@ NUMBER_RE = re.compile(NUMBER)
 FOREIGN_RE = re.compile(r"[^0-9eE.+\- \t\n]")
 
 
-def read_wrdata(path, scale=None, real=(), cplx=(), min_rows=MIN_ROWS):
+def read_wrdata(path, scale=None, real=(), cplx=(), min_rows=MIN_ROWS, repeated_scale=False):
     """Read a wrdata file into a dict of name -> array.
 
     A name written in two adjacent columns is returned as one complex array.
     The scale, the real columns and the complex columns named in the call
-    must be present, of that kind.
+    must be present, of that kind. `wrdata FILE all` writes the scale once
+    more as the first vector; with repeated_scale that copy must be there,
+    equal to the scale, and is dropped.
     """
     path = Path(path)
     name = path.name
@@ -41,12 +43,20 @@ def read_wrdata(path, scale=None, real=(), cplx=(), min_rows=MIN_ROWS):
         lines.pop()
 
     header = lines[0].split()
-    columns = _columns(name, header)
+    if repeated_scale and (len(header) < 2 or header[1] != header[0]):
+        raise MeasurementError(f"{name}: the scale is not repeated as the first vector")
+    kept = [header[0]] + header[2:] if repeated_scale else header
+    columns = _columns(name, kept)
     rows = lines[1:]
     if len(rows) < min_rows:
         raise MeasurementError(f"{name}: truncated ({len(rows)} rows, at least {min_rows} needed)")
 
     values = _parse_rows(name, header, rows)
+    if repeated_scale:
+        if not np.array_equal(values[:, 0], values[:, 1]):
+            raise MeasurementError(f"{name}: the repeated {header[0]} column differs from the scale")
+        values = np.delete(values, 1, axis=1)
+        header = kept
     data = {}
     for column, (first, width) in columns.items():
         block = values[:, first:first + width]

@@ -103,3 +103,9 @@ make check
 `make check` runs the measurement tests and then `signoff run` on each
 configuration in signoff/, and prints signoff/pending. While designing,
 `make sim BENCH=ac CORNER=tt` runs one bench at one corner.
+
+The input-referred noise of each block (RF1, M1, stage 2, follower, the
+sink's line and the rest of tia_bias) comes from
+`python3 doc/noise_shares.py --corner tt`. It runs the noise_shares bench of
+doc/noise_shares.toml on the schematic and prints reStructuredText tables.
+That configuration is not in signoff/, so `make check` does not run it.
