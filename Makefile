@@ -6,7 +6,7 @@ BENCH ?= ac
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup sim test signoff check prbs clean
+.PHONY: setup sim test signoff check prbs layout layout-png clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -38,6 +38,13 @@ check: test signoff
 
 prbs:
 	$(PYTHON) -m tia.prbs > benches/prbs7.inc
+
+# The drawn core, rebuilt from layout/tia_amp.py on every call
+layout:
+	$(PYTHON) layout/tia_amp.py
+
+layout-png:
+	$(PYTHON) layout/tia_amp.py --png doc/tia_amp_layout.png
 
 clean:
 	rm -rf build

@@ -70,9 +70,4 @@ xswitch branch s2 ce_switched range_low range_high vss tia_range_switch
 xinvp range_high range_low vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xinvn range_high range_low vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wire-load estimates, removed once the core is extracted
-cw_in in vss 20f
-cw_d1 d1 vss 15f
-cw_out amp_out vss 15f
-
 .ends tia_amp

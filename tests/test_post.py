@@ -32,6 +32,12 @@ def write_ac(folder):
             "bw_low_mhz": 800, "zt_step_db": db20(high) - db20(low)}
 
 
+def write_amp(folder):
+    freq = log_sweep(1e6, 1e8)
+    write_wrdata(folder / "amp_high.txt", ("frequency", freq), {"v(amp_out)": one_pole(freq, 3500, 400e6)})
+    return {"zt_amp_dbohm": db20(one_pole(10e6, 3500, 400e6))}
+
+
 def write_noise(folder):
     freq = log_sweep(1e3, 1e10)
     write_wrdata(folder / "noise_high.txt", ("frequency", freq),
@@ -126,6 +132,7 @@ BENCHES = {
     "ac": (write_ac, [], {
         "ac_high.txt": ["zt_high_dbohm", "bw_high_mhz", "zt_step_db"],
         "ac_low.txt": ["zt_low_dbohm", "bw_low_mhz", "zt_step_db"]}),
+    "amp": (write_amp, [], {"amp_high.txt": ["zt_amp_dbohm"]}),
     "noise": (write_noise, [], {"noise_high.txt": ["in_rms_na"], "zt_noise.txt": ["in_rms_na"]}),
     "s22": (write_s22, [], {"s22_high.txt": ["s22_high_db"], "s22_low.txt": ["s22_low_db"]}),
     "wake": (write_wake, ["--release", "100e-9"], {

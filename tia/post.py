@@ -82,6 +82,12 @@ def bench_ac(folder, args, report):
         report.figure("zt_step_db", db20(zt["high"]) - db20(zt["low"]))
 
 
+def bench_amp(folder, args, report):
+    with report.attempt("zt_amp_dbohm"):
+        data = read_wrdata(folder / "amp_high.txt", "frequency", cplx=["v(amp_out)"])
+        report.figure("zt_amp_dbohm", db20(measure.zt_at(data["frequency"], data["v(amp_out)"], F_REF)))
+
+
 def bench_noise(folder, args, report):
     with report.attempt("in_rms_na"):
         noise = read_wrdata(folder / "noise_high.txt", "frequency", real=["onoise_spectrum"])
@@ -219,6 +225,7 @@ def bench_burst(folder, args, report):
 
 BENCHES = {
     "ac": (bench_ac, "transimpedance and bandwidth, both ranges"),
+    "amp": (bench_amp, "core transimpedance at amp_out, high range"),
     "noise": (bench_noise, "input-referred noise current to 250 MHz"),
     "s22": (bench_s22, "worst output reflection to 250 MHz, both ranges"),
     "wake": (bench_wake, "settling of the output after power-down release"),
