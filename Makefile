@@ -19,7 +19,7 @@ test:
 
 # Every configuration, whole. Only SIGNOFF PASS is signed off; OPEN means
 # that all that failed stands in signoff/pending.
-signoff:
+signoff: layout
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 		log=build/$$(basename $$config .toml).signoff.log; \

@@ -12,12 +12,13 @@ from pathlib import Path
 import klayout.db as kdb
 
 # Sizes: keep each line equal to cells/tia_amp.spice and cells/tia_range_switch.spice
-FINGER_W = 5.0              # finger width of M1, M2, the headers and the range switches
-M1_FINGERS = 20
+FINGER_W = 5.0              # finger width of M1, M2 and the range switches
+M1_FINGERS = 20             # even, so both outer stripes are sources beside the dummies
 M1_DUMMIES = 1              # dummy fingers at each end of M1
 M2_FINGERS = 12
 H1_FINGERS = 18
 H2_FINGERS = 28
+HEADER_FINGER_W = 5.0
 HEADER_L = 0.35
 RF_SWITCH_FINGERS = 3
 CE_SWITCH_FINGERS = 2
@@ -52,8 +53,7 @@ JOG = 1.5                   # reach of an m2 jog beside a device, to find room f
 DEVICE_GAP = 3.5
 DNW_MARGIN = 1.7            # M2 guard ring to the deep n-well box edge
 
-LAYERS = {"diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "li": (67, 20), "m1": (68, 20),
-          "m3": (70, 20), "m4": (71, 20), "capm": (89, 44)}
+LAYERS = {"diff": (65, 20), "poly": (66, 20), "li": (67, 20), "m1": (68, 20), "m3": (70, 20), "m4": (71, 20)}
 
 
 def snap(value):
@@ -116,10 +116,6 @@ class Drawing:
     def square(self, layer, x, y, half):
         self.rect(layer, x - half, y - half, x + half, y + half)
 
-    def mcon(self, x, y):
-        self.square("mcon", x, y, 0.085)
-        self.square("m1", x, y, 0.145)
-
     def via1(self, x, y):
         self.square("via1", x, y, 0.13)
         self.square("m1", x, y, 0.18)
@@ -173,8 +169,8 @@ def mos_table():
         Mos("xm_ce", "nfet_01v8", CE_SWITCH_FINGERS, FINGER_W, 0.15, "range_high", "ce_switched", "vss", "vss"),
         Mos("xinvn", "nfet_01v8", 1, INVERTER_N_W, 0.15, "range_low", "range_high", "vss", "vss"),
         Mos("xinvp", "pfet_01v8", 1, INVERTER_P_W, 0.15, "range_low", "range_high", "vdd", "vdd"),
-        Mos("xh1", "pfet_01v8", H1_FINGERS, FINGER_W, HEADER_L, "power_down", "h1", "vdd", "vdd"),
-        Mos("xh2", "pfet_01v8", H2_FINGERS, FINGER_W, HEADER_L, "power_down", "h2", "vdd", "vdd"),
+        Mos("xh1", "pfet_01v8", H1_FINGERS, HEADER_FINGER_W, HEADER_L, "power_down", "h1", "vdd", "vdd"),
+        Mos("xh2", "pfet_01v8", H2_FINGERS, HEADER_FINGER_W, HEADER_L, "power_down", "h2", "vdd", "vdd"),
     ]
 
 
@@ -285,8 +281,8 @@ def probe_devices(folder):
             regions[key] = kdb.Region() if found is None else kdb.Region(
                 instance.cell.begin_shapes_rec(found)).merged()
         if not regions["diff"].is_empty():
-            top = regions["diff"].bbox().top + int(round(0.05 / layout.dbu))
-            band = kdb.Region(kdb.Box(regions["poly"].bbox().left, top,
+            above = regions["diff"].bbox().top + int(round(0.05 / layout.dbu))
+            band = kdb.Region(kdb.Box(regions["poly"].bbox().left, above,
                                       regions["poly"].bbox().right, regions["poly"].bbox().top))
             regions["poly_top"] = (regions["poly"] & band).merged()
         shapes = {key: [Box(*(round(v * layout.dbu, 3) for v in (p.bbox().left, p.bbox().bottom,
@@ -331,7 +327,7 @@ def ring_sides(li_shapes):
     return Box(ring.x0, ring.y0, ring.x1, ring.y0 + 0.17), Box(ring.x0, ring.y1 - 0.17, ring.x1, ring.y1)
 
 
-def wire_mos(plan, mos, track_y, channel_top):
+def wire_mos(plan, mos, track_y):
     draw = plan.draw
     stripes = sorted((s for s in plan.shapes(mos.name, "m1") if s.y1 - s.y0 > 0.8 * mos.width),
                      key=lambda s: s.x0)
@@ -385,8 +381,8 @@ def wire_mos(plan, mos, track_y, channel_top):
 
     # dummy gates to the guard ring on li
     if mos.dummies:
-        if mos.source != mos.body:
-            raise SystemExit(f"{mos.name}: dummies need the source on the body net")
+        if mos.source != mos.body or mos.fingers % 2:
+            raise SystemExit(f"{mos.name}: dummies need an even finger count and the source on the body net")
         for c in centres[:mos.dummies] + centres[nf - mos.dummies:]:
             for pad in (s for s in li if abs(s.xc - c) < 0.05 and (s.y0 > diff.y1 or s.y1 < diff.y0)):
                 if pad.y0 > diff.y1:
@@ -563,7 +559,7 @@ def build(cells):
     gates = {}
     for name in order:
         if name in mos:
-            gates[name] = wire_mos(plan, mos[name], track_y, channel_top)
+            gates[name] = wire_mos(plan, mos[name], track_y)
     wire_ring(plan, ring, "vdd", track_y)
     wire_cap(plan, "xcea", "s2", "vss", track_y)
     wire_cap(plan, "xceb", "s2", "ce_switched", track_y)
