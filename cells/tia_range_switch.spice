@@ -7,7 +7,7 @@
 xm_rf branch range_low s2 vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3 ad=2.9 as=2.9 pd=21.2 ps=21.2
 
 * CE trim: grounds the switched peaking capacitor in the high range
-* 10 um: Ron about 130 ohm, small against 1/(2 pi f CE) up to 1 GHz
-xm_ce ce_switched range_high vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+* 20 um: Ron about 65 ohm, small against 1/(2 pi f 2 CE) up to 1 GHz
+xm_ce ce_switched range_high vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.8
 
 .ends tia_range_switch

@@ -15,23 +15,24 @@ import klayout.db as kdb
 FINGER_W = 5.0              # finger width of M1, M2 and the range switches
 M1_FINGERS = 20             # even, so both outer stripes are sources beside the dummies
 M1_DUMMIES = 1              # dummy fingers at each end of M1
-M2_FINGERS = 12
-H1_FINGERS = 18
+M2_FINGERS = 36
+H1_FINGERS = 10
 H2_FINGERS = 28
 HEADER_FINGER_W = 5.0
 HEADER_L = 0.35
 RF_SWITCH_FINGERS = 3
-CE_SWITCH_FINGERS = 2
+CE_SWITCH_FINGERS = 4
 INVERTER_P_W = 2.0
 INVERTER_N_W = 1.0
 UNIT_L = 3.2                # res_high_po unit, w = 1.41 (sky130_fd_pr__res_high_po_1p41)
-RL1_UNITS = 1
+RL1_UNITS = 2               # in series
 RL2_UNITS = 2               # in parallel
 RE2_STRINGS = 3             # in parallel
 RE2_UNITS = 2               # in series in each string
-RF1_UNITS = 7
+RF1_UNITS = 6               # in series, then the tail
+RF1_TAIL_UNITS = 3          # in parallel
 BRANCH_UNITS = 1
-RF2_UNITS = 3
+RF2_UNITS = 10
 RESISTOR_DUMMIES = 1        # dummy units at each end of the array
 MIM_W = 7.0
 MIM_L = 7.0
@@ -41,7 +42,7 @@ LABELLED = ["d1", "s2"]
 
 # Channel tracks from the resistor array up to the devices. feedback sits
 # at the far side from amp_out, with vss between them.
-TRACKS = ["feedback", "s2", "vss", "h1", "h2", "amp_out", "branch", "d1",
+TRACKS = ["feedback", "rf1_tail", "s2", "vss", "h1", "h2", "amp_out", "branch", "d1",
           "ce_switched", "range_high", "range_low", "power_down", "vdd"]
 
 GRID = 0.005
@@ -178,7 +179,8 @@ def resistor_strings():
     """Strings in array order: (name, start net, end net, units in series)."""
     strings = [("rl1", "h1", "d1", RL1_UNITS), ("rf2", "amp_out", "d1", RF2_UNITS)]
     strings += [(f"rl2{chr(97 + i)}", "h2", "amp_out", 1) for i in range(RL2_UNITS)]
-    strings.append(("rf1", "s2", "feedback", RF1_UNITS))
+    strings.append(("rf1", "s2", "rf1_tail", RF1_UNITS))
+    strings += [(f"rf1t{chr(97 + i)}", "rf1_tail", "feedback", 1) for i in range(RF1_TAIL_UNITS)]
     strings += [(f"re2{chr(97 + i)}", "s2", "vss", RE2_UNITS) for i in range(RE2_STRINGS)]
     return strings
 
@@ -561,7 +563,7 @@ def build(cells):
         if name in mos:
             gates[name] = wire_mos(plan, mos[name], track_y)
     wire_ring(plan, ring, "vdd", track_y)
-    wire_cap(plan, "xcea", "s2", "vss", track_y)
+    wire_cap(plan, "xcea", "s2", "ce_switched", track_y)
     wire_cap(plan, "xceb", "s2", "ce_switched", track_y)
 
     # tracks, from the left edge for ports
