@@ -12,13 +12,13 @@ import numpy as np
 from . import measure, noise_shares
 from .measure import MeasurementError, NotSettled
 from .prbs import prbs7
-
-# sink current at tt, the buffer's design value
-DESIGN_SINK = 4.2e-3
 from .wrdata import read_wrdata
 
 F_REF = 10e6
 F_STOP = 250e6
+
+# sink current at tt, the buffer's design value
+DESIGN_SINK = 4.2e-3
 
 
 class Report:
