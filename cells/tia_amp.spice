@@ -59,6 +59,12 @@ xrf1t3 rf1_tail feedback vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 * loading make the ideal (1 + RF1/RE2) ratio read high
 xrb feedback branch vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 
+* low-range lead capacitor across the branch unit
+* 4 x 4 um, about 35 fF: its zero near 4 GHz lifts the low range's damping from
+* 0.5 to 0.7. Extracted, the low range overshot 11 % at ss_hot without it. The
+* bottom plate, with its substrate capacitance, goes on branch, not on the input.
+xcb feedback branch sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+
 * RF2, 10 units in series: light local feedback, so R_d1 stays near RL1 and T0 high
 xrf2a amp_out rf21 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xrf2b rf21 rf22 vss sky130_fd_pr__res_high_po w=1.41 l=3.2

@@ -98,3 +98,61 @@ Verdict line longer than expected
 The first CI run failed although signoff ended SIGNOFF OPEN, because the
 Makefile compared the whole last line, which goes on after the verdict. The
 Makefile now accepts any line that starts with SIGNOFF PASS or SIGNOFF OPEN.
+
+High range overdamped, stage 1 starved at ss_cold
+-------------------------------------------------
+
+The first cut gave a high-range damping of 1.44 at tt and 1.41 at ss_cold,
+with T0 falling from 3.95 to 2.80 (two-pole fits of the loop bench,
+``python3 -m tia.polefit`` on ``signoff sim signoff/tia.toml loop``). The
+response drooped from about 50 MHz and bw_high was 285 MHz at ss_cold, 14 %
+above the row before any layout capacitance. Two causes: R_d1 was held near
+500 ohm by a one-unit RL1, M1's own r_o and a three-unit RF2, which put p2
+at 2.4 GHz, far above what a damping of 0.8 needs; and M2 ran at 15 uA/um,
+so its Vgs took 0.77 V of the supply at ss_cold and left RL1 only 0.31 V.
+M2 is now 36 fingers (under 5 uA/um, Vgs2 about 90 mV lower), RL1 is two
+units and RF2 ten. R_d1 is near 1.1 kohm and p2 near 1.2 GHz, T0 is 5.2 at
+tt and 4.3 at ss_cold, and the damping is 0.91 and 0.86 on the schematic.
+
+Transimpedance missed at the slow, cold, low-resistance crossing
+----------------------------------------------------------------
+
+The crossing run of the first cut (ss, -40 C, 1.71 V, res and cap low) read
+zt_high = 61.85 dBohm, under the 62 dBohm limit
+(``signoff sim`` of the ac bench with that corner added). The transimpedance
+follows the absolute res_high_po value through R_eff, and T0 was 2.36 there,
+so T/(1 + T) lost another 0.7 dB. The re-placed poles raised T0 to 3.9 at
+that crossing and the new RF2 raised R_eff, so it reads 64.9 dBohm on the
+schematic. The crossing is kept as the corner ss_cold_rlow of
+signoff/tia.toml, so every row is held there in CI.
+
+Low range rang with the fixed peaking capacitor
+-----------------------------------------------
+
+With the loop re-placed, the low range's damping fell to 0.48 with one
+peaking capacitor left in, and the step bench read 10.0 % overshoot at
+ss_cold (exploratory runs of the step and loop benches on the schematic).
+That capacitor's zero peaks a loop that already has little damping, because
+the branch raises p1 more than sixfold. Both capacitors are now switched in
+the high range only, and the low range keeps a damping of 0.54 and an
+overshoot under 5 %. The CE switch was doubled to 20 um because it now
+carries both capacitors.
+
+Range step off centre with whole RF1 units
+------------------------------------------
+
+After the re-sizing, RF1 of seven units gave a range step of 12.87 dB at tt
+and six units gave 11.52 dB at ss_cold, each too near one edge of the 11 to
+13 dB window for mismatch. RF1 is now six units in series and a tail of three
+in parallel (6.3 kohm), which put the schematic's step between 11.9 and
+12.4 dB over the corners and crossings. Every element is still a count of
+one unit, so the step remains a ratio of counts.
+
+Wire-load estimates were low
+----------------------------
+
+The first cut carried 20 fF on in and 15 fF each on d1 and amp_out. The
+first drawn core extracted to 8.8 fF on in but 36 fF on d1 and 24 fF on
+amp_out, because the channel tracks between the resistor array and the
+device row are long (``signoff run signoff/tia_amp.toml``, pex). The
+estimates are gone now that every row runs on the extracted core.

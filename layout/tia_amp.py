@@ -36,6 +36,7 @@ RF2_UNITS = 10
 RESISTOR_DUMMIES = 1        # dummy units at each end of the array
 MIM_W = 7.0
 MIM_L = 7.0
+LEAD_MIM_W = 5.5            # low-range lead capacitor across the branch unit
 
 PORTS = ["in", "feedback", "amp_out", "range_low", "power_down", "vdd", "vss"]
 LABELLED = ["d1", "s2"]
@@ -243,6 +244,7 @@ def generator_calls():
     calls["array"] = ("res_high_po_1p41", {"l": UNIT_L, "nx": len(array_columns()), "guard": 1})
     for name in ("xcea", "xceb"):
         calls[name] = ("cap_mim_m3_1", {"w": MIM_W, "l": MIM_L})
+    calls["xcb"] = ("cap_mim_m3_1", {"w": LEAD_MIM_W, "l": LEAD_MIM_W})
     return calls
 
 
@@ -533,7 +535,7 @@ def build(cells):
     # device row: M1, RF1 switch, M2 in its deep n-well, CE switch, capacitors, inverter, headers
     x = 0.0
     mos = {m.name: m for m in mos_table()}
-    order = ["xm1", "xm_rf", "xm2", "xm_ce", "xcea", "xceb", "xinvn", "xinvp", "xh1", "xh2"]
+    order = ["xm1", "xm_rf", "xm2", "xm_ce", "xcea", "xceb", "xcb", "xinvn", "xinvp", "xh1", "xh2"]
     dnw = None
     for name in order:
         box = cells[name].bbox
@@ -565,6 +567,7 @@ def build(cells):
     wire_ring(plan, ring, "vdd", track_y)
     wire_cap(plan, "xcea", "s2", "ce_switched", track_y)
     wire_cap(plan, "xceb", "s2", "ce_switched", track_y)
+    wire_cap(plan, "xcb", "feedback", "branch", track_y)
 
     # tracks, from the left edge for ports
     left = min(plan.bbox(name).x0 for name in plan.placed)
