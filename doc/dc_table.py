@@ -1,138 +1,126 @@
 #!/usr/bin/env python3
-"""Operating points of the hand design's DC table, from the end of a transient."""
+"""DC table and small-signal parameters for the hand design, from the operating_point bench."""
 
 import argparse
-import os
+import re
 import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from tia.wrdata import read_wrdata  # noqa: E402
+from tia.measure import MeasurementError  # noqa: E402
+from tia.operating_point import CASES, margin, read_case  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
+CONFIG = "doc/hand.toml"
+BENCH = "operating_point"
 
-CORNERS = {
-    "tt": ("tt", 1.8, 27, "typical", "typical"),
-    "ss_cold": ("ss", 1.71, -40, "high", "high"),
-    "ff_hot": ("ff", 1.89, 85, "low", "low"),
-}
+# the limits' five corners, the crossing kept in signoff/tia.toml and the three of doc/hand.toml
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold", "ss_cold_rlow",
+           "ff_hot_1v71_rhigh", "ff_hot_1v71_rlow", "ss_cold_1v89_rhigh"]
 
-DEVICES = {
-    "M1": ("xdut.xamp.xm1", "nfet_01v8_lvt"),
-    "M2": ("xdut.xamp.xm2", "nfet_01v8_lvt"),
-    "follower": ("xdut.xbuf.xmf", "nfet_01v8_lvt"),
-    "sink": ("xdut.xbuf.xs0", "nfet_01v8"),
-}
-
-SMALL_SIGNAL = ("id", "gm", "gmbs", "gds")
-
-NODES = ["in", "xdut.xamp.d1", "xdut.xamp.s2", "xdut.amp_out", "out"]
+NODES = ["in", "d1", "s2", "amp_out", "out"]
+MARGINS = [("m1", "M1"), ("m2", "M2"), ("follower", "follower"), ("sink", "sink")]
 
 
-def header(corner):
-    process, vdd, temp, res, cap = CORNERS[corner]
-    rescap = f"res_{res}__cap_{cap}"
-    params = "nom" if res == "typical" else res
-    lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
-             ".param process_mc_factor=1", ".param mismatch_factor=1"]
-    for name in (f"parameters_fet_{process}", f"parameters_res_{params}", f"parameters_cap_{params}",
-                 "models_global", "models_fet", "models_bjt", "models_diodes",
-                 "models_resistors", "models_capacitors"):
-        lines.append(f".include {KIT}/continuous/{name}.spice")
-    lines += [f".include {KIT}/corners/{process}.spice",
-              f".include {KIT}/corners/{process}/specialized_cells.spice",
-              f".include {KIT}/rescap/{rescap}.spice",
-              f".include {KIT}/rescap/{rescap}__lin.spice",
-              f".temp {temp}", f".param vdd={vdd}"]
-    return "\n".join(lines)
+def simulate(config, bench, corner, schematic):
+    """Run one bench at one corner through signoff; the command, run folder and conditions."""
+    command = ["signoff", "sim", config, bench, "--corner", corner] + (["--schematic"] if schematic else [])
+    text = " ".join(command)
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=900)
+    sys.stderr.write(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise SystemExit(f"{text} ended with exit {result.returncode}")
+
+    # the summary line names the cells simulated from their schematic
+    summary = re.search(r"^Not a sign-off\. Schematic of ([^;]*); runs in (\S+)$", result.stdout, re.M)
+    if not summary:
+        raise SystemExit(f"{text} printed no summary line naming its schematics and runs")
+    if ("tia_amp" in summary.group(1).split(", ")) != schematic:
+        kind = "the schematic" if schematic else "the extracted layout"
+        raise SystemExit(f"{text} did not simulate tia_amp from {kind}")
+    folder = ROOT / summary.group(2) / bench / corner
+    deck = folder / "run.sp"
+    if not deck.is_file():
+        raise SystemExit(f"{text} left no {deck.relative_to(ROOT)}")
+    conditions = deck.read_text().splitlines()[0].lstrip("* ").removeprefix("run at ")
+    return text, folder, conditions
 
 
-def deck(corner, photocurrent, low_range):
-    cells = "\n".join(f".include {ROOT}/cells/{name}.spice" for name in
-                      ("tia_range_switch", "tia_amp", "tia_buffer", "tia_bias", "tia"))
-    lets = []
-    for label, (path, kind) in DEVICES.items():
-        device = f"@m.{path}.msky130_fd_pr__{kind}"
-        lets.append(f"let margin_{label} = {device}[vds] - {device}[vdsat]")
-    saves = " ".join(f"@m.{path}.msky130_fd_pr__{kind}[{p}]" for path, kind in DEVICES.values()
-                     for p in ("vds", "vdsat") + SMALL_SIGNAL)
-    for label, (path, kind) in DEVICES.items():
-        for p in SMALL_SIGNAL:
-            lets.append(f"let {p}_{label} = @m.{path}.msky130_fd_pr__{kind}[{p}]")
-    columns = " ".join(f"v({n})" for n in NODES) + " " + " ".join(f"margin_{d}" for d in DEVICES)
-    columns += " " + " ".join(f"{p}_{d}" for d in DEVICES for p in SMALL_SIGNAL)
-    return f"""dc table {corner}
-{header(corner)}
-{cells}
-.include {ROOT}/benches/frontend.inc
-vdd vdd 0 {{vdd}}
-vcath cath 0 {{vdd}}
-vterm vterm 0 {{vterm}}
-xpd in cath junction photodiode
-xdut in out range_low 0 vdd 0 tia
-xload out vterm load
-vrange range_low 0 {CORNERS[corner][1] if low_range else 0}
-iph cath junction dc {photocurrent}
-.control
-set wr_singlescale
-set wr_vecnames
-save {" ".join(f"v({n})" for n in NODES)} {saves}
-tran 1n 300n
-{chr(10).join(lets)}
-wrdata table.txt {columns}
-.endc
-.end
-"""
+def operating_points(corner):
+    command, folder, conditions = simulate(CONFIG, BENCH, corner, schematic=True)
+    try:
+        points = {case: read_case(folder, case) for case, _, _ in CASES}
+    except MeasurementError as error:
+        raise SystemExit(f"{folder.relative_to(ROOT)}: {error}")
+    return command, conditions, points
 
 
-def run(corner, photocurrent, low_range, folder):
-    name = f"{corner}_{photocurrent * 1e6:.0f}u_{'low' if low_range else 'high'}"
-    folder = folder / name
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "dc.sp").write_text(deck(corner, photocurrent, low_range))
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
-    subprocess.run(["ngspice", "-b", "dc.sp"], cwd=folder, capture_output=True, text=True,
-                   timeout=600, check=True)
-    data = read_wrdata(folder / "table.txt")
-    names = [f"v({n})" for n in NODES] + [f"margin_{d}" for d in DEVICES]
-    small = {d: {p: data[f"{p}_{d}"][-1] for p in SMALL_SIGNAL} for d in DEVICES}
-    return [data[n][-1] for n in names], small
+def commit():
+    def git(*args):
+        return subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    head = git("rev-parse", "--short", "HEAD") or "unknown"
+    return head + (" with uncommitted changes" if git("status", "--porcelain") else "")
+
+
+def table(head, rows):
+    widths = [max(len(row[i]) for row in rows + [head]) for i in range(len(head))]
+    rule = " ".join("=" * width for width in widths)
+    lines = [rule, " ".join(c.ljust(w) for c, w in zip(head, widths)).rstrip(), rule]
+    lines += [" ".join(c.ljust(w) for c, w in zip(row, widths)).rstrip() for row in rows]
+    return "\n".join(lines + [rule])
+
+
+def code_block(text):
+    return ".. code-block:: text\n\n" + "\n".join("   " + line for line in text.splitlines())
+
+
+def gate_columns(point, device):
+    """Gate to source, drain and body with overlaps, and the drain junction, in fF."""
+    p = {name: point[f"{device}.{name}"] for name in ("cgs", "cgd", "cgb", "cgso", "cgdo", "cgbo", "capbd")}
+    parts = [p["cgso"] - p["cgs"], p["cgdo"] - p["cgd"], p["cgbo"] - p["cgb"]]
+    return [sum(parts)] + parts + [p["capbd"]]
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--dir", default=str(ROOT / "build/dc_table"))
+    parser.add_argument("--corner", action="append", choices=CORNERS,
+                        help="corner of doc/hand.toml, repeatable (default all nine)")
     args = parser.parse_args()
-    columns = ["in", "d1", "s2", "amp_out", "out"] + [f"{d} Vds-Vdsat" for d in DEVICES]
-    rows = []
-    small_rows = []
-    for corner in CORNERS:
-        for photocurrent, low_range in ((0, False), (50e-6, False), (200e-6, True)):
-            values, small = run(corner, photocurrent, low_range, Path(args.dir))
-            label = f"{corner}, {photocurrent * 1e6:.0f} uA, {'low' if low_range else 'high'}"
-            rows.append([label] + [f"{v * 1e3:.0f}" for v in values])
-            if photocurrent == 0:
-                for device in ("M1", "M2", "follower"):
-                    p = small[device]
-                    small_rows.append([f"{corner}, {device}", f"{p['id'] * 1e3:.3f}",
-                                       f"{p['gm'] * 1e3:.2f}", f"{p['gmbs'] * 1e3:.2f}",
-                                       f"{p['gds'] * 1e3:.3f}"])
-    table(["case"] + columns, rows)
+    corners = args.corner or CORNERS
+
+    revision = commit()
+    levels, devices, stages = [], [], []
+    for corner in corners:
+        _, conditions, points = operating_points(corner)
+        for case, current, range_name in CASES:
+            point = points[case]
+            values = [point[node] for node in NODES] + [margin(point, device) for device, _ in MARGINS]
+            label = f"{corner}, {current * 1e6:.0f} uA, {range_name}"
+            levels.append([label] + [f"{value * 1e3:.0f}" for value in values])
+
+        idle = points["0u_high"]
+        for device, name in MARGINS[:3]:
+            small = [idle[f"{device}.id"] * 1e3] + [idle[f"{device}.{p}"] * 1e3 for p in ("gm", "gmbs", "gds")]
+            devices.append([f"{corner}, {name}"] + [f"{value:.3f}" for value in small]
+                           + [f"{value * 1e15:.1f}" for value in gate_columns(idle, device)])
+        stages.append([corner, conditions, f"{idle['unit_ohm']:.1f}"]
+                      + [f"{value * 1e3:.3f}" for value in (idle["m1.id"], idle["m2.id"], idle["follower.id"],
+                                                            idle["sink_current"], idle["idd"])])
+
+    print(code_block(table(["case", "in", "d1", "s2", "amp_out", "out"]
+                           + [f"{name} Vds-Vdsat" for _, name in MARGINS], levels)))
     print()
-    table(["case", "Id (mA)", "gm (mS)", "gmb (mS)", "gds (mS)"], small_rows)
-
-
-def table(head, rows):
-    widths = [max(len(r[i]) for r in rows + [head]) for i in range(len(head))]
-    rule = " ".join("=" * w for w in widths)
-    print(rule)
-    print(" ".join(c.ljust(w) for c, w in zip(head, widths)))
-    print(rule)
-    for row in rows:
-        print(" ".join(c.ljust(w) for c, w in zip(row, widths)))
-    print(rule)
+    print(code_block(table(["device at 0 uA", "Id mA", "gm mS", "gmbs mS", "gds mS",
+                            "Cgg fF", "Cgs fF", "Cgd fF", "Cgb fF", "Cdb fF"], devices)))
+    print()
+    print(code_block(table(["corner", "conditions", "unit ohm", "M1 mA", "M2 mA", "follower mA",
+                            "sink mA", "supply mA"], stages)))
+    print()
+    print(f"From ``signoff sim {CONFIG} {BENCH} --corner C --schematic`` for every corner C above, "
+          f"on the schematic at commit {revision}, through ``python3 doc/dc_table.py``. Levels are "
+          f"the mean of the last 30 ns of a 300 ns transient, in mV. The unit is a lone res_high_po "
+          f"(w = 1.41 um, l = 3.2 um) at 0.5 V.")
 
 
 if __name__ == "__main__":

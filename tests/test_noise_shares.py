@@ -94,9 +94,10 @@ def test_grouped_integrals(tmp_path):
 
 @pytest.mark.parametrize("device, group", [
     ("xdut.xamp.xrf1c.rhead", "rf1"),
+    ("xdut.xamp.xrf1t2.rbody", "rf1"),
     ("xdut.xamp.xm1.msky130_fd_pr__nfet_01v8_lvt", "m1"),
     ("xdut.xamp.xrf2b.rbody", "stage2"),
-    ("xdut.xamp.xrl1.rbody", "stage2"),
+    ("xdut.xamp.xrl1b.rbody", "stage2"),
     ("xdut.xamp.xh1.msky130_fd_pr__pfet_01v8", "stage2"),
     ("xdut.xbuf.xrs0.rbody", "follower"),
     ("xdut.xbuf.xs9.msky130_fd_pr__nfet_01v8", "sink"),

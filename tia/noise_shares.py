@@ -18,10 +18,10 @@ F_STOP = 250e6
 # device goes to the first group with a matching pattern, so the catch-all
 # of tia_bias comes after the sink's line.
 GROUPS = (
-    ("rf1", "RF1", ["xdut.xamp.xrf1?.*"]),
+    ("rf1", "RF1", ["xdut.xamp.xrf1?.*", "xdut.xamp.xrf1t?.*"]),
     ("m1", "M1", ["xdut.xamp.xm1.*"]),
     ("stage2", "stage 2 (M2, RL1, RL2, RE2, RF2, headers)", [
-        "xdut.xamp.xm2.*", "xdut.xamp.xrl1.*", "xdut.xamp.xrl2?.*", "xdut.xamp.xre2??.*",
+        "xdut.xamp.xm2.*", "xdut.xamp.xrl1?.*", "xdut.xamp.xrl2?.*", "xdut.xamp.xre2??.*",
         "xdut.xamp.xrf2?.*", "xdut.xamp.xh1.*", "xdut.xamp.xh2.*"]),
     ("follower", "follower and series resistor", ["xdut.xbuf.xmf.*", "xdut.xbuf.xrs?.*"]),
     ("sink", "sink and its line (sink, diode, mirror and cascode)", [

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, noise_shares
+from . import measure, noise_shares, operating_point
 from .measure import MeasurementError, NotSettled
 from .prbs import prbs7
 
@@ -202,6 +202,17 @@ def bench_dc(folder, args, report):
         report.figure("follower_pct", 100.0 * mean["ifollower"] / mean["isink"])
 
 
+def bench_operating_point(folder, args, report):
+    for case, _, _ in operating_point.CASES:
+        with report.attempt(f"{case} figures"):
+            point = operating_point.read_case(folder, case)
+            for device in ("m1", "m2", "follower", "sink"):
+                report.figure(f"{device}_margin_{case}_mv", operating_point.margin(point, device) * 1e3)
+            if case == "0u_high":
+                report.figure("idd_ma", point["idd"] * 1e3)
+                report.figure("unit_ohm", point["unit_ohm"])
+
+
 def supply_current(folder, file_name):
     data = read_wrdata(folder / file_name, "time", real=["i(vdd)"])
     level = measure.final_mean(data["time"], data["i(vdd)"])
@@ -248,6 +259,7 @@ BENCHES = {
     "loop": (bench_loop, "phase margin from Tian's two runs, both ranges"),
     "startup": (bench_startup, "bias reference and sink start-up"),
     "dc": (bench_dc, "output level and follower bias"),
+    "operating_point": (bench_operating_point, "saturation margins, supply current and resistor unit"),
     "supply": (bench_supply, "active supply current"),
     "powerdown": (bench_powerdown, "power-down supply current"),
     "burst": (bench_burst, "bit errors of a PRBS7 burst, both ranges"),

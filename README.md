@@ -173,3 +173,11 @@ sink's line and the rest of tia_bias) comes from
 `python3 doc/noise_shares.py --corner tt`. It runs the noise_shares bench of
 doc/noise_shares.toml on the schematic and prints reStructuredText tables.
 That configuration is not in signoff/, so `make check` does not run it.
+
+The DC table and the small-signal parameters of M1, M2 and the follower come
+from `python3 doc/dc_table.py`, which runs the operating_point bench of
+doc/hand.toml on the schematic at the five corners and four crossings.
+`python3 doc/pole_table.py` sets the hand loop gain and poles of the high
+range (tia/hand_poles.py) beside the two-pole fit of the loop bench on the
+extracted core, at tt, ss_cold, ff_hot and ss_cold_rlow unless `--corner`
+names others. Neither configuration is run by `make check`.
