@@ -134,9 +134,17 @@ peaking capacitor left in, and the step bench read 10.0 % overshoot at
 ss_cold (exploratory runs of the step and loop benches on the schematic).
 That capacitor's zero peaks a loop that already has little damping, because
 the branch raises p1 more than sixfold. Both capacitors are now switched in
-the high range only, and the low range keeps a damping of 0.54 and an
-overshoot under 5 %. The CE switch was doubled to 20 um because it now
-carries both capacitors.
+the high range only, which gave a damping of 0.54 and an overshoot under 5 %
+on the schematic. The CE switch was doubled to 20 um because it now carries
+both capacitors.
+
+Extracted, the low range lost more damping than the schematic showed: the
+first whole run with the drawn core read overshoot_low = 11.3 % at ss_hot
+(``signoff run signoff/tia.toml``). The wiring on d1 and amp_out lowers p2, which the low range, with
+its high p1, feels most. A 5.5 x 5.5 um MIM (about 60 fF) across the branch
+unit now adds a feedback zero in the low range alone (in the high range the
+open switch leaves it floating). The step bench on the extracted core reads
+2.6 % at ss_hot and 0.9 % at tt, and bw_low stays above 1 GHz.
 
 Range step off centre with whole RF1 units
 ------------------------------------------

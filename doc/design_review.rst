@@ -26,8 +26,11 @@ item stands in signoff/pending.
        drop stays near 0.5 V. In this kit Vgs is 0.6 V rather than 0.45 V, so
        M2's body is also tied to s2 to keep d1 at two plain Vgs.
      - Project rows m2_headroom (dc.m2_vds_mv) and pin_level (dc.pin_mv) at
-       every corner; zt_high and s22 at ss_cold. The slow-and-cold crossing
-       run is not yet run.
+       every corner; zt_high and s22 at ss_cold. The slow, cold,
+       low-resistance crossing is the corner ss_cold_rlow of
+       signoff/tia.toml, so these rows run there in every whole run; the
+       other three crossings were run once with every bench (hand design,
+       section "Crossings").
    * - R2
      - The pin level moves across corners while vterm is fixed, and a
        constant-gm sink falls to 0.7 of its tt value at ss_cold, so the
@@ -38,7 +41,8 @@ item stands in signoff/pending.
        resistor sets the pin impedance, so the follower can be wide.
      - follower_bias and follower_bias_mismatch (dc.follower_pct),
        out_level; project row sink_current (dc.sink_ma); s22 at ss_cold;
-       supply at tt.
+       supply at tt. All of them also at the corner ss_cold_rlow, the
+       crossing with the lowest follower share.
    * - R3
      - The ideal (1 + RF1/RE2) ratio ignores the direct path through M2, the
        RF2 loading, the change of loop gain and the switch resistance, so a
@@ -72,16 +76,17 @@ item stands in signoff/pending.
      - blocking
      - The sink's gate has its own diode at a tenth of the sink current, and
        the start-up charges every line.
-     - Project row sink_settle (startup.sink_settle_ns, at most 60 ns, 10 ns
-       at worst on the schematic); wake at every corner. The slow-and-cold
-       crossing run is not yet run.
+     - Project row sink_settle (startup.sink_settle_ns, at most 60 ns); wake
+       at every corner and at ss_cold_rlow in every whole run, and once at
+       the other three crossings (hand design, section "Crossings").
    * - R7
      - The mirrored noise of the bias line exceeds its budget line.
      - minor
      - The sink line runs from its own diode at about 10:1, unfiltered, and
        the budget carries about 50 nA for it.
-     - noise at every corner. The shares of the sink and of tia_bias are not
-       yet recorded from .noise.
+     - noise at every corner. The shares of RF1, M1, stage 2, the follower,
+       the sink and its line and tia_bias are recorded from .noise on the
+       schematic at tt, ss_hot and ss_cold (hand design, section "Noise").
    * - R8
      - The pin moves between corners by more than half a high-range data
        swing, so a fixed slicer miscounts.
@@ -90,3 +95,29 @@ item stands in signoff/pending.
        settled one and zero levels.
      - function_typical and function (burst.errors); the burst tests with a
        level offset of half the swing.
+   * - L1
+     - Once the core is drawn, every bench simulates its extracted netlist,
+       so a planted fault in cells/tia_amp.spice moves no figure.
+     - blocking for the planted faults
+     - Faults on the core are planted in the layout script and rebuilt with
+       ``build = "make layout"``.
+     - The [[fault]] branch_wrong_end of signoff/tia_amp.toml, caught by
+       lvs.
+   * - L2
+     - tia_amp instantiates tia_range_switch from another file, so listing
+       tia_amp alone stops LVS, extraction and its bench.
+     - blocking for LVS
+     - tia_amp has its layout in its own [[cell]] entry in both
+       configurations, and tia_range_switch stays listed with
+       ``layout = ""``.
+     - lvs and pex of signoff/tia_amp.toml; every row of signoff/tia.toml on
+       the extracted core.
+   * - L3
+     - A fault patched into the layout script beside an already built GDS
+       passes every check, because nothing rebuilds it.
+     - blocking for the layout fault
+     - The fault entry rebuilds the layout in the copy with
+       ``build = "make layout"``, and the script writes only by relative
+       paths.
+     - The [[fault]] branch_wrong_end (the branch unit joined to s2 instead
+       of feedback), caught by lvs.

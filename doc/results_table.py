@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import subprocess
 import sys
 import tomllib
 from collections import defaultdict
@@ -33,50 +34,103 @@ def meets(row, value):
     return row.get("min", -float("inf")) <= value <= row.get("max", float("inf"))
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--values", default=str(ROOT / "build/signoff/tia/spec/values.csv"))
-    parser.add_argument("--run", required=True, help="name of the run, printed under the table")
-    args = parser.parse_args()
+def views(folder):
+    """What each cell was simulated as, from the run's netlists folder."""
+    files = sorted(Path(folder).glob("*.spice"))
+    if not files:
+        raise SystemExit(f"no netlists in {folder}")
+    extracted = [f.stem for f in files if not f.stem.endswith(".schematic")]
+    schematic = [f.stem.removesuffix(".schematic") for f in files if f.stem.endswith(".schematic")]
+    parts = []
+    if extracted:
+        parts.append(", ".join(extracted) + " extracted")
+    if schematic:
+        parts.append(", ".join(schematic) + " schematic")
+    return "; ".join(parts)
 
-    rows = []
-    for name in ("signoff/tia.limits.toml", "signoff/tia.toml"):
-        rows += tomllib.loads((ROOT / name).read_text()).get("spec", [])
-    values = defaultdict(list)
-    with open(args.values, newline="") as handle:
+
+def read_values(path, values):
+    with open(path, newline="") as handle:
         for record in csv.DictReader(handle):
             values[record["row"]].append(record)
 
-    print("| row | limit | unit | tt | worst corner | view | status |")
-    print("|---|---|---|---|---|---|---|")
+
+def schematic_runs(benches):
+    """Every bench at every corner with all cells from their schematics."""
+    values = defaultdict(list)
+    for bench in benches:
+        command = ["signoff", "sim", "signoff/tia.toml", bench, "--schematic"]
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=3600)
+        if result.returncode != 0:
+            sys.stderr.write(result.stdout + result.stderr)
+            raise SystemExit(f"{' '.join(command)} ended with exit {result.returncode}")
+        folder = ROOT / f"build/signoff/tia.sim.{bench}"
+        if any(not f.stem.endswith(".schematic") for f in (folder / "netlists").glob("*.spice")):
+            raise SystemExit(f"{' '.join(command)} simulated an extracted netlist")
+        read_values(folder / "spec/values.csv", values)
+    return values
+
+
+def figures_text(row, found):
+    """Typical and worst figure of one row, as table cells."""
+    if not found:
+        return "not measured", ""
+    figures = [(float(r["value"]), r["where"]) for r in found]
+    typical = next((v for v, where in figures if where == "tt"), None)
+    if "samples" in row or "statistic" in row:
+        typical = None
+    if "min" not in row and "max" not in row:
+        low, high = min(figures), max(figures)
+        if low[1] == high[1]:
+            worst_text = f"{number(low[0])} to {number(high[0])} ({low[1]})"
+        else:
+            worst_text = f"{number(low[0])} ({low[1]}) to {number(high[0])} ({high[1]})"
+    else:
+        worst = min(figures, key=lambda figure: margin(row, figure[0]))
+        worst_text = f"{number(worst[0])} ({worst[1]})"
+    return (number(typical) if typical is not None else "see worst"), worst_text
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--values", default=str(ROOT / "build/signoff/tia/spec/values.csv"))
+    parser.add_argument("--netlists", default=str(ROOT / "build/signoff/tia/netlists"))
+    parser.add_argument("--run", required=True, help="name of the run, printed under the table")
+    parser.add_argument("--schematic", action="store_true",
+                        help="also run every bench on the schematics and add their figures")
+    args = parser.parse_args()
+
+    view = views(args.netlists)
+    config = tomllib.loads((ROOT / "signoff/tia.toml").read_text())
+    rows = tomllib.loads((ROOT / "signoff/tia.limits.toml").read_text()).get("spec", [])
+    rows += config.get("spec", [])
+    values = defaultdict(list)
+    read_values(args.values, values)
+    schematic = schematic_runs([b["name"] for b in config["bench"]]) if args.schematic else None
+
+    head = ["row", "limit", "unit", "tt", "worst corner"]
+    if schematic is not None:
+        head += ["tt, schematic", "worst, schematic"]
+    print("| " + " | ".join(head + ["status"]) + " |")
+    print("|" + "---|" * (len(head) + 1))
     for row in rows:
         found = values.get(row["name"], [])
+        cells = [row["name"], limit_text(row), row.get("unit", ""), *figures_text(row, found)]
+        if schematic is not None:
+            cells += figures_text(row, schematic.get(row["name"], []))
         if not found:
-            print(f"| {row['name']} | {limit_text(row)} | {row.get('unit', '')} | not measured | | | open |")
-            continue
-        figures = [(float(r["value"]), r["where"]) for r in found]
-        view = found[0]["netlist"]
-        typical = next((v for v, where in figures if where == "tt"), None)
-        if "samples" in row or "statistic" in row:
-            typical = None
-        failing = [(v, w) for v, w in figures if not meets(row, v)]
-        if "min" not in row and "max" not in row:
-            low, high = min(figures), max(figures)
-            if low[1] == high[1]:
-                worst_text = f"{number(low[0])} to {number(high[0])} ({low[1]})"
-            else:
-                worst_text = f"{number(low[0])} ({low[1]}) to {number(high[0])} ({high[1]})"
+            status = "open"
         else:
-            worst = min(figures, key=lambda figure: margin(row, figure[0]))
-            worst_text = f"{number(worst[0])} ({worst[1]})"
-        status = "met" if not failing else "unmet"
-        if row.get("stretch"):
-            status = f"stretch, {status}" if ("min" in row or "max" in row) else "reported"
-        typical_text = number(typical) if typical is not None else "see worst"
-        print(f"| {row['name']} | {limit_text(row)} | {row.get('unit', '')} | {typical_text} "
-              f"| {worst_text} | {view} | {status} |")
+            failing = [r for r in found if not meets(row, float(r["value"]))]
+            status = "met" if not failing else "unmet"
+            if row.get("stretch"):
+                status = f"stretch, {status}" if ("min" in row or "max" in row) else "reported"
+        print("| " + " | ".join(cells + [status]) + " |")
     print()
-    print(f"Figures from {args.run}.")
+    print(f"Figures from {args.run}, with {view}.")
+    if schematic is not None:
+        print("The schematic columns come from `signoff sim signoff/tia.toml BENCH --schematic` "
+              "for every bench, with every cell from its schematic and no wiring capacitance.")
 
 
 if __name__ == "__main__":

@@ -71,6 +71,29 @@ def test_third_pole(tmp_path):
         assert zeta == pytest.approx(expected[name][4], rel=0.04)
 
 
+def test_zero_above_second_pole():
+    # a zero at 3 p2 turns the phase back at about 125 deg, short of 135
+    t0, p1, p2 = 5.3, 60e6, 1.8e9
+    s = 1j * FREQ
+    loop_gain = t0 * (1 + s / (3 * p2)) / ((1 + s / p1) * (1 + s / p2) * (1 + s / (20 * p2)))
+    lag = -np.degrees(np.unwrap(np.angle(loop_gain)))
+    assert 120 < lag.max() < 135
+    fit = fit_two_poles(FREQ, loop_gain)
+    # the zero and the third pole lump into the second, 1/p2 - 1/pz + 1/p3
+    lumped = 1 / (1 / p2 - 1 / (3 * p2) + 1 / (20 * p2))
+    assert fit.t0 == pytest.approx(t0, rel=0.01)
+    assert fit.p1 == pytest.approx(p1, rel=0.1)
+    assert fit.p2 == pytest.approx(lumped, rel=0.3)
+
+
+def test_turned_phase_too_early():
+    # the phase turns back at about 100 deg: not two poles
+    s = 1j * FREQ
+    loop_gain = 5 * (1 + s / 1e9) / ((1 + s / 60e6) * (1 + s / 1.8e9))
+    with pytest.raises(MeasurementError, match="does not fall through two poles"):
+        fit_two_poles(FREQ, loop_gain)
+
+
 def test_natural_frequency_and_damping(tmp_path):
     write_loop(tmp_path, high=(3.95, 64e6, 2.4e9), low=(3.95, 418e6, 3.2e9))
     printed = figures(run_polefit(tmp_path).stdout)

@@ -14,8 +14,11 @@ from .post import read_loop_gain
 # The band runs from the sweep start to the first point where the phase lag
 # reaches 135 deg. Two real poles pass that lag between p2 and 2.4 p2, so both
 # poles are inside the band, while the poles above p2 add their lag fastest
-# beyond it.
+# beyond it. A zero a few times above p2 (the feedback network's own
+# capacitance across RF1) can turn the phase back before 135 deg; the band
+# then ends at the largest lag, provided that it has passed 120 deg.
 BAND_LAG_DEG = 135.0
+TURNED_LAG_DEG = 120.0
 MIN_POINTS = 10
 MAX_RMS_ERROR = 0.1
 
@@ -56,11 +59,15 @@ def fit_two_poles(freq, loop_gain):
     # fitting band
     lag = -np.degrees(np.unwrap(np.angle(loop_gain)))
     beyond = np.nonzero(lag >= BAND_LAG_DEG)[0]
-    if len(beyond) == 0:
-        raise MeasurementError(
-            f"the loop gain does not fall through two poles: its phase lag stays under "
-            f"{BAND_LAG_DEG:g} deg up to {freq[-1]:g} Hz")
-    count = beyond[0] + 1
+    if len(beyond):
+        count = beyond[0] + 1
+    else:
+        top = int(np.argmax(lag))
+        if lag[top] < TURNED_LAG_DEG or top == len(lag) - 1:
+            raise MeasurementError(
+                f"the loop gain does not fall through two poles: its phase lag stays under "
+                f"{BAND_LAG_DEG:g} deg up to {freq[-1]:g} Hz")
+        count = top + 1
     if count < MIN_POINTS:
         raise MeasurementError(
             f"only {count} points up to {BAND_LAG_DEG:g} deg of phase lag, at least {MIN_POINTS} needed")
