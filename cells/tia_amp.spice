@@ -3,10 +3,10 @@
 .subckt tia_amp in feedback amp_out range_low power_down vdd vss
 
 * input stage
-* 20 x 5 um lvt, 0.30 mA at tt (3 uA/um): gm1 near 6 mS, Cgs1 near 85 fF on the
-* input node. Its current is what RL1 leaves over two Vgs, so T0 rides on RL1's
-* voltage rather than on the width here.
-xm1 d1 in vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20 ad=14.5 as=15.9 pd=106 ps=116
+* 20 x 5 um lvt, 0.2 mA at tt: gm1 near 4 mS with Cgs1 near 85 fF on the input.
+* L = 0.18 um rather than 0.15 raises r_o1 to about 6 kohm, so T0 gains 8 % for
+* 8 % less p1. The current is what RL1 leaves over two Vgs.
+xm1 d1 in vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.18 nf=20 ad=14.5 as=15.9 pd=106 ps=116
 
 * second stage, body tied to s2
 * M2 sits in an isolated p-well so its Vgs carries no body effect; otherwise
@@ -25,10 +25,12 @@ xh2 h2 power_down vdd vdd sky130_fd_pr__pfet_01v8 w=140 l=0.35 nf=28 ad=20.3 as=
 * 1.0 kohm at tt), so gain, range step and the sink's tracking reference are
 * ratios of counts.
 
-* RL1, 2 units in series: with RF2 it sets R_d1 near 1.1 kohm, which places p2
-* near 1.2 GHz for a high-range damping of 0.9 and gives T0 = 5.2 (4.3 at ss_cold)
+* RL1, 3 units in series: with r_o1 and RF2 it sets R_d1 near 1.7 kohm, which
+* places p2 near 830 MHz for a high-range damping of 0.82 at tt with T0 = 5.9
+* (4.9 at ss_cold)
 xrl1a h1 rl11 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xrl1b rl11 d1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrl1b rl11 rl12 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrl1c rl12 d1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 
 * RL2, 2 units in parallel: 0.42 V drop at 0.85 mA, amp_out near 1.3 V
 xrl2a h2 amp_out vss sky130_fd_pr__res_high_po w=1.41 l=3.2
@@ -65,7 +67,8 @@ xrb feedback branch vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 * bottom plate, with its substrate capacitance, goes on branch, not on the input.
 xcb feedback branch sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 
-* RF2, 10 units in series: light local feedback, so R_d1 stays near RL1 and T0 high
+* RF2, 16 units in series: light local feedback, so R_d1 stays near RL1 || r_o1
+* and T0 high
 xrf2a amp_out rf21 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xrf2b rf21 rf22 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xrf2c rf22 rf23 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
@@ -75,7 +78,13 @@ xrf2f rf25 rf26 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xrf2g rf26 rf27 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xrf2h rf27 rf28 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xrf2i rf28 rf29 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xrf2j rf29 d1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrf2j rf29 rf210 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrf2k rf210 rf211 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrf2l rf211 rf212 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrf2m rf212 rf213 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrf2n rf213 rf214 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrf2o rf214 rf215 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrf2p rf215 d1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 
 * peaking capacitors across RE2, both switched in the high range only
 * 7 x 7 um each, about 100 fF: their zero lifts the high range from 420 to

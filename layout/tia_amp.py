@@ -15,6 +15,7 @@ import klayout.db as kdb
 FINGER_W = 5.0              # finger width of M1, M2 and the range switches
 M1_FINGERS = 20             # even, so both outer stripes are sources beside the dummies
 M1_DUMMIES = 1              # dummy fingers at each end of M1
+M1_L = 0.18
 M2_FINGERS = 36
 H1_FINGERS = 10
 H2_FINGERS = 28
@@ -25,14 +26,14 @@ CE_SWITCH_FINGERS = 4
 INVERTER_P_W = 2.0
 INVERTER_N_W = 1.0
 UNIT_L = 3.2                # res_high_po unit, w = 1.41 (sky130_fd_pr__res_high_po_1p41)
-RL1_UNITS = 2               # in series
+RL1_UNITS = 3               # in series
 RL2_UNITS = 2               # in parallel
 RE2_STRINGS = 3             # in parallel
 RE2_UNITS = 2               # in series in each string
 RF1_UNITS = 6               # in series, then the tail
 RF1_TAIL_UNITS = 3          # in parallel
 BRANCH_UNITS = 1
-RF2_UNITS = 10
+RF2_UNITS = 16
 RESISTOR_DUMMIES = 1        # dummy units at each end of the array
 MIM_W = 7.0
 MIM_L = 7.0
@@ -165,7 +166,7 @@ class Drawing:
 
 def mos_table():
     return [
-        Mos("xm1", "nfet_01v8_lvt", M1_FINGERS, FINGER_W, 0.15, "in", "d1", "vss", "vss", M1_DUMMIES),
+        Mos("xm1", "nfet_01v8_lvt", M1_FINGERS, FINGER_W, M1_L, "in", "d1", "vss", "vss", M1_DUMMIES),
         Mos("xm_rf", "nfet_01v8", RF_SWITCH_FINGERS, FINGER_W, 0.15, "range_low", "branch", "s2", "vss"),
         Mos("xm2", "nfet_01v8_lvt", M2_FINGERS, FINGER_W, 0.15, "d1", "amp_out", "s2", "s2"),
         Mos("xm_ce", "nfet_01v8", CE_SWITCH_FINGERS, FINGER_W, 0.15, "range_high", "ce_switched", "vss", "vss"),
