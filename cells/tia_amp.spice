@@ -44,8 +44,8 @@ xre2b2 re2b vss vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xre2c1 s2 re2c vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xre2c2 re2c vss vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 
-* RF1, 6 units in series and a tail of 3 in parallel: 6.3 kohm. The tail
-* centres the range step on 12 dB over the corners; whole units gave 11.6 or 12.7 dB.
+* RF1, 6 units in series and a tail of 4 in parallel: 6.25 kohm. The tail
+* centres the range step near 12 dB over the corners; whole units gave 11.6 or 12.7 dB.
 xrf1a s2 rf11 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xrf1b rf11 rf12 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xrf1c rf12 rf13 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
@@ -55,6 +55,7 @@ xrf1f rf15 rf1_tail vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xrf1t1 rf1_tail feedback vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xrf1t2 rf1_tail feedback vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xrf1t3 rf1_tail feedback vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrf1t4 rf1_tail feedback vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 
 * low-range branch across RF1, 1 unit
 * sized from the closed loop, because the direct path through M2 and the RF2

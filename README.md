@@ -100,17 +100,18 @@ its own rectangle or via.
 ![tia_amp layout](doc/tia_amp_layout.png)
 
 The picture is written by `make layout-png` (layout/tia_amp.py --png) from
-the built GDS. The cell is 118.8 um by 33.6 um. From the bottom up it holds:
+the built GDS. The cell is 137.0 um by 34.4 um. From the bottom up it holds:
 
-- one array of 22 equal res_high_po units (w = 1.41 um, l = 3.2 um) with a
+- one array of 37 equal res_high_po units (w = 1.41 um, l = 3.2 um) with a
   dummy at each end, in the order RL1, RF2, RL2, RF1 with the branch unit
-  among its units, and RE2, inside one substrate ring on vss;
+  among its units, the RF1 tail and RE2, inside one substrate ring on vss;
 - a channel of metal2 tracks, one a net, reached by metal1 risers from the
   resistors' upper ends and metal3 drops from everything else;
 - the devices: M1 (20 fingers with a dummy finger at each end), the RF1
   switch, M2 in a deep n-well whose n-well ring sits on vdd and whose p-well
-  ring is on s2, the CE switch, the two 7 x 7 um MIM capacitors side by side,
-  the inverter and the two headers.
+  ring is on s2, the CE switch, the two 7 x 7 um peaking MIM capacitors side
+  by side, the 5.5 x 5.5 um lead capacitor of the low range, the inverter
+  and the two headers.
 
 `in` is only M1's gate bar and its metal2 lead to the left edge, so it never
 enters the channel. feedback has the track nearest the resistors, with vss
@@ -123,14 +124,14 @@ for the switches):
 
 | change | constant |
 |---|---|
-| M1 or M2 finger count | M1_FINGERS (even), M2_FINGERS |
+| M1 or M2 finger count, M1 length | M1_FINGERS (even), M2_FINGERS, M1_L |
 | finger width of M1, M2, switches | FINGER_W |
 | header width | H1_FINGERS, H2_FINGERS, HEADER_FINGER_W |
 | range switch width | RF_SWITCH_FINGERS, CE_SWITCH_FINGERS |
 | inverter | INVERTER_P_W, INVERTER_N_W |
-| resistor units | RL1_UNITS, RL2_UNITS, RE2_STRINGS, RE2_UNITS, RF1_UNITS, BRANCH_UNITS, RF2_UNITS |
+| resistor units | RL1_UNITS, RL2_UNITS, RE2_STRINGS, RE2_UNITS, RF1_UNITS, RF1_TAIL_UNITS, BRANCH_UNITS, RF2_UNITS |
 | unit length | UNIT_L |
-| MIM size | MIM_W, MIM_L |
+| MIM size | MIM_W, MIM_L, LEAD_MIM_W |
 
 signoff/tia_amp.toml checks the core alone: DRC in KLayout and Magic, LVS,
 extraction (capacitance only) and the row amp_zt, the high-range
