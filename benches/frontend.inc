@@ -1,7 +1,7 @@
 * Photodiode model and output load shared by every testbench
 
 * pin level at tt, the termination voltage of every bench
-.param vterm=0.566
+.param vterm=0.570
 
 * Photodiode: 100 fF junction and 20 ohm behind a 1 nH bond wire. The
 * 0.314 ohm in series with the wire gives Q = 20 at 1 GHz. The photocurrent

@@ -40,7 +40,7 @@ xr12 copy_tap8 copy_tap9 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xr13 copy_tap9 vss vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 
 * mirror up to the sink diode
-xm14 track_p track_p vdd_switched vdd sky130_fd_pr__pfet_01v8_lvt w=14.9 l=0.5 nf=4 ad=2.1605 as=3.2407 pd=16.06 ps=24.09 $ unit trimmed from 16 so the sink reads 4.2 mA at tt
+xm14 track_p track_p vdd_switched vdd sky130_fd_pr__pfet_01v8_lvt w=13.1 l=0.5 nf=4 ad=1.8995 as=2.8493 pd=14.26 ps=21.39 $ unit trimmed from 16 so the sink reads 4.7 mA at tt
 xm15a mirror_out track_p vdd_switched vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ seven units, 4 uA/um keeps xm13 0.13 V over Vdsat at ss_cold
 xm15b mirror_out track_p vdd_switched vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xm15c mirror_out track_p vdd_switched vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74

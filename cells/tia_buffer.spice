@@ -15,7 +15,7 @@ xrs2 source out vss sky130_fd_pr__res_high_po w=5.73 l=0.5
 xrs3 source out vss sky130_fd_pr__res_high_po w=5.73 l=0.5
 
 * sink, ten copies of the bias diode unit (w=20 l=0.5 nf=4): 10:1 from
-* bias_n, 4.2 mA at tt, Vdsat 0.18 V at ss_cold
+* bias_n, 4.7 mA at tt, Vdsat 0.18 V at ss_cold
 xs0 source bias_n vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.8
 xs1 source bias_n vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.8
 xs2 source bias_n vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.8

@@ -78,8 +78,26 @@ Termination level
 -----------------
 
 vterm was first set at 0.55 V, 9 mV under the open-circuit pin level at tt,
-so the dc bench read a standing offset. It is now 0.566 V, the level at
-which no current flows in the termination at tt.
+so the dc bench read a standing offset. It was then set to 0.566 V, the
+level at which no current flows in the termination at tt. The re-sized
+amplifier moved the tt pin level to 0.574 V, and with the stronger sink
+below it settles at 0.571 V, so vterm is now 0.570 V.
+
+Follower share thin at the slow crossings
+-----------------------------------------
+
+After the re-sizing, the pin at ss_cold_rlow sat 114 mV under vterm and the
+follower kept 54.8 % of a 5.05 mA sink (whole run ``signoff run
+signoff/tia.toml``), against the 60 % that the plan aims for and a 50 %
+row. Re-centring vterm on the new tt level would have taken it near 52 %.
+The wider M2 and the lighter RF2 let amp_out follow vdd and Vgs1 a little
+more than in the first cut. The sink's mirror unit xm14 was trimmed from
+14.9 to 13.1 um, which raises the sink from 4.27 to 4.73 mA at tt and the
+supply from 6.12 to 6.55 mA. The share is now 56.3 % at ss_cold_rlow and
+57.0 % at ss_cold (``signoff sim signoff/tia.toml dc`` at each corner, core
+extracted). A further trim to 5.07 mA gained only 1.5 points, because the
+follower's own Vgs grows with the current, so it was not taken; the 60 %
+aim is not reached.
 
 Planted start-up fault read as an error
 ---------------------------------------
@@ -110,9 +128,23 @@ above the row before any layout capacitance. Two causes: R_d1 was held near
 500 ohm by a one-unit RL1, M1's own r_o and a three-unit RF2, which put p2
 at 2.4 GHz, far above what a damping of 0.8 needs; and M2 ran at 15 uA/um,
 so its Vgs took 0.77 V of the supply at ss_cold and left RL1 only 0.31 V.
-M2 is now 36 fingers (under 5 uA/um, Vgs2 about 90 mV lower), RL1 is two
-units and RF2 ten. R_d1 is near 1.1 kohm and p2 near 1.2 GHz, T0 is 5.2 at
-tt and 4.3 at ss_cold, and the damping is 0.91 and 0.86 on the schematic.
+M2 is now 36 fingers (under 5 uA/um, Vgs2 about 90 mV lower), RL1 is three
+units, RF2 sixteen and M1's length 0.18 um. R_d1 is near 1.7 kohm and p2
+near 830 MHz, and T0 is 5.9 at tt and 4.9 at ss_cold on the extracted core
+(hand design, section "Pole placement").
+
+Damping still high once extracted
+---------------------------------
+
+The first re-sizing (RL1 two units, RF2 ten, M1 at 0.15 um) fitted to a
+damping of 0.91 at tt on the schematic, but 1.03 on the extracted core
+(``python3 doc/pole_table.py``). Part of the difference is the fitting band.
+The rest we read as the low-range lead capacitor: through the open switch's
+own capacitance it leaves a small capacitance across RF1 in the high range,
+and the zero that this makes cancels some of p2's lag (at ff_hot the loop's
+phase lag turned back at 134 deg near 3 GHz). R_d1 was raised again (RL1 three units, RF2 sixteen, M1 at
+0.18 um), which took the fitted damping to 0.82 at tt and 0.77 at ss_cold
+with T0 up from 5.2 to 5.9.
 
 Transimpedance missed at the slow, cold, low-resistance crossing
 ----------------------------------------------------------------

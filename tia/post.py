@@ -18,7 +18,7 @@ F_REF = 10e6
 F_STOP = 250e6
 
 # sink current at tt, the buffer's design value
-DESIGN_SINK = 4.2e-3
+DESIGN_SINK = 4.7e-3
 
 
 class Report:
