@@ -22,7 +22,7 @@ item stands in signoff/pending.
        Vgs1/RE2. With RF1 near 2 kohm the drop reaches 1 V and M2 enters
        triode at ss_cold, with the pin near ground.
      - blocking
-     - Transimpedance taken from RF1 (7 kohm) with RE2 = 667 ohm, so the RL2
+     - Transimpedance taken from RF1 (6.3 kohm) with RE2 = 667 ohm, so the RL2
        drop stays near 0.5 V. In this kit Vgs is 0.6 V rather than 0.45 V, so
        M2's body is also tied to s2 to keep d1 at two plain Vgs.
      - Project rows m2_headroom (dc.m2_vds_mv) and pin_level (dc.pin_mv) at
@@ -49,7 +49,8 @@ item stands in signoff/pending.
        branch sized from it misses 12 dB.
      - blocking
      - The branch was sized from the simulated closed loop: one RF1 unit in
-       series with the switch, 12.0 dB at tt.
+       series with the switch. RF1 itself is six units and a tail of four
+       in parallel, which centres the step near 12 dB over the corners.
      - zt_step at every corner and zt_step_mismatch (30 samples).
    * - R4
      - A two-pole model with a constant feedback factor drops the zero of the

@@ -10,8 +10,10 @@ Section II lost the equations in transcription, so the expressions below are
 derived again for this MOS circuit from the section's text and the circuit,
 and are not read from the paper.
 
-Every simulated figure here is from the schematic (cells/ with wire-load
-estimates), at tt unless named.
+Each simulated figure names its run and its view. "Extracted" means that
+tia_amp was simulated from the netlist that signoff extracts from the drawn
+core (capacitance only), with tia_buffer and tia_bias from their schematics.
+"Schematic" means every cell from cells/, with no wiring capacitance.
 
 Topology
 --------
@@ -20,6 +22,10 @@ M1 (common source) drives d1 across RL1. M2 has RE2 from its source s2 to
 ground and RF2 from amp_out back to d1, with RL2 as its drain load. RF1 closes
 the global loop from s2 back to in. The photocurrent enters in, and the
 follower with its series resistor drives the 50 ohm pin.
+
+Two peaking capacitors across RE2 are switched in for the high range only.
+The low range shunts RF1 with one unit and a switch, and a small MIM across
+that unit adds a lead to the low range's feedback.
 
 DC operating point
 ------------------
@@ -32,9 +38,11 @@ current. Two consequences steer the sizing:
 * The RL2 drop is I2 RL2 = Vgs1 RL2/RE2, independent of RF1. The
   transimpedance is taken from RF1, which sets no DC level.
 * Stage 1 has only vdd - 2 Vgs of headroom. In this kit Vgs of
-  nfet_01v8_lvt is about 0.59 V at M1's 5 uA/um (0.63 V at ss_cold), so
-  M2's body is tied to s2 to keep its Vgs free of body effect. I1 still falls
-  from 0.48 mA at tt to 0.20 mA at ss_cold, which lowers T there.
+  nfet_01v8_lvt is about 0.57 V at M1's current density (0.62 V at
+  ss_cold), so M2's body is tied to s2 to keep its Vgs free of body effect,
+  and M2 runs under 5 uA/um so that its own Vgs stays near 0.62 V. RL1 then
+  keeps 608 mV at tt and 379 mV at ss_cold, and I1 is
+  0.20 mA and 0.10 mA.
 
 Loop gain
 ---------
@@ -75,6 +83,235 @@ which is the form the paper states in its Section II: raising the loop gain
 brings the two poles together, and a damping of 0.707 gives the maximally
 flat response.
 
+The sum of time constants in p_2 is a lower bound. The loop returns from
+s2, and amp_out reaches it only through RF2 and C_gd2, so the fitted p_2
+lies well above the sum and nearer the d1 node alone, 1/(2 pi R_d1 C_d1).
+The pole table below gives both.
+
+Pole placement
+--------------
+
+With p_2 well above p_1 the damping is about sqrt(p_2/((1 + T_0) p_1))/2,
+and T_0 p_2 is close to stage 1's gain-bandwidth, g_m1/C_d1 times M2's
+follower gain. Raising R_d1 therefore moves T_0 up and p_2 down together at
+a nearly constant natural frequency, and brings the damping down as
+1/sqrt(R_d1). T_0 is the lever worth pulling for its own sake, because the
+transimpedance carries T/(1 + T) and the corners move T.
+
+The first cut (revision 1c11a10) had R_d1 near 500 ohm: one RL1 unit, M1's
+r_o at 0.15 um and a three-unit RF2 in parallel. Its loop fitted to
+T_0 = 3.95, p_1 = 63 MHz and p_2 = 2.46 GHz at tt, a damping of 1.44, and
+T_0 fell to 2.80 at ss_cold as M2's Vgs took the stage-1 headroom. The
+re-sized core moves three things:
+
+* M2 from 12 to 36 fingers, under 5 uA/um, so Vgs2 is about 90 mV lower
+  and stage 1 keeps its headroom at ss_cold.
+* R_d1 to about 1.7 kohm: RL1 three units, RF2 sixteen, and M1 at
+  L = 0.18 um, which raises r_o1 and T_0 by 8 % for 8 % less p_1.
+* The peaking capacitors into the high range alone, and a lead capacitor
+  across the low-range branch, because the low range's p_1 is over four
+  times the high range's and its damping is the lower of the two.
+
+The table gives the high range by hand and as fitted, at every corner and
+crossing. The hand column takes gm, gds, the gate and junction capacitances
+and the resistor unit from the operating point of the schematic at each
+corner, and the photodiode and wiring capacitance as estimates.
+
+
+.. list-table:: High-range loop gain by hand and fitted
+   :header-rows: 1
+
+   * - Corner
+     - T0 hand
+     - T0 fit
+     - p1 hand (MHz)
+     - p1 fit (MHz)
+     - p2 hand (MHz)
+     - p2 fit (MHz)
+     - fn hand (MHz)
+     - fn fit (MHz)
+     - zeta hand
+     - zeta fit
+     - d1 alone (MHz)
+   * - tt (tt, 1.8 V, 27 C)
+     - 4.72
+     - 5.93
+     - 68
+     - 50
+     - 484
+     - 832
+     - 435
+     - 538
+     - 0.63
+     - 0.82
+     - 785
+   * - ss_hot (ss, 1.71 V, 85 C, res high, cap high)
+     - 3.79
+     - 4.94
+     - 64
+     - 47
+     - 382
+     - 549
+     - 343
+     - 392
+     - 0.65
+     - 0.76
+     - 610
+   * - ss_cold (ss, 1.71 V, -40 C, res high, cap high)
+     - 3.80
+     - 4.93
+     - 68
+     - 50
+     - 406
+     - 596
+     - 364
+     - 420
+     - 0.65
+     - 0.77
+     - 655
+   * - ff_hot (ff, 1.89 V, 85 C, res low, cap low)
+     - 4.88
+     - 5.89
+     - 75
+     - 56
+     - 590
+     - 1112
+     - 509
+     - 652
+     - 0.65
+     - 0.90
+     - 971
+   * - ff_cold (ff, 1.89 V, -40 C, res low, cap low)
+     - 5.53
+     - 6.56
+     - 76
+     - 56
+     - 653
+     - 1399
+     - 569
+     - 772
+     - 0.64
+     - 0.94
+     - 1105
+   * - ss_cold_rlow (ss, 1.71 V, -40 C, res low, cap low)
+     - 3.44
+     - 4.47
+     - 92
+     - 68
+     - 522
+     - 775
+     - 463
+     - 536
+     - 0.66
+     - 0.79
+     - 838
+   * - ff_hot_1v71_rhigh (ff, 1.71 V, 85 C, res high, cap high)
+     - 4.33
+     - 5.29
+     - 59
+     - 44
+     - 430
+     - 699
+     - 367
+     - 440
+     - 0.67
+     - 0.84
+     - 706
+   * - ff_hot_1v71_rlow (ff, 1.71 V, 85 C, res low, cap low)
+     - 4.08
+     - 5.01
+     - 79
+     - 59
+     - 553
+     - 940
+     - 472
+     - 577
+     - 0.67
+     - 0.87
+     - 901
+   * - ss_cold_1v89_rhigh (ss, 1.89 V, -40 C, res high, cap high)
+     - 5.38
+     - 6.88
+     - 61
+     - 44
+     - 437
+     - 759
+     - 411
+     - 513
+     - 0.61
+     - 0.78
+     - 707
+
+Hand figures use the formulas of the loop gain section with gm, gds, the gate and drain junction capacitances of M1, M2 and the follower, the headers' gds and the resistor unit from the operating_point run on the schematic at 0 uA. The photodiode's 100 fF and the wiring of 10, 30 and 40 fF on in, d1 and amp_out are hand estimates, and C_E is left out. The last column is 1/(2 pi R_d1 C_d1), the d1 node alone. The fits are of the loop bench on the extracted core.
+
+Runs at commit e4feab5 with uncommitted changes, through ``python3 doc/pole_table.py``:
+
+* ``signoff sim doc/hand.toml operating_point --corner tt --schematic``
+* ``signoff sim signoff/tia.toml loop --corner tt``
+* ``python3 -m tia.polefit build/signoff/tia.sim.loop/spec/loop/tt``
+* ``signoff sim doc/hand.toml operating_point --corner ss_hot --schematic``
+* ``signoff sim signoff/tia.toml loop --corner ss_hot``
+* ``python3 -m tia.polefit build/signoff/tia.sim.loop/spec/loop/ss_hot``
+* ``signoff sim doc/hand.toml operating_point --corner ss_cold --schematic``
+* ``signoff sim signoff/tia.toml loop --corner ss_cold``
+* ``python3 -m tia.polefit build/signoff/tia.sim.loop/spec/loop/ss_cold``
+* ``signoff sim doc/hand.toml operating_point --corner ff_hot --schematic``
+* ``signoff sim signoff/tia.toml loop --corner ff_hot``
+* ``python3 -m tia.polefit build/signoff/tia.sim.loop/spec/loop/ff_hot``
+* ``signoff sim doc/hand.toml operating_point --corner ff_cold --schematic``
+* ``signoff sim signoff/tia.toml loop --corner ff_cold``
+* ``python3 -m tia.polefit build/signoff/tia.sim.loop/spec/loop/ff_cold``
+* ``signoff sim doc/hand.toml operating_point --corner ss_cold_rlow --schematic``
+* ``signoff sim signoff/tia.toml loop --corner ss_cold_rlow``
+* ``python3 -m tia.polefit build/signoff/tia.sim.loop/spec/loop/ss_cold_rlow``
+* ``signoff sim doc/hand.toml operating_point --corner ff_hot_1v71_rhigh --schematic``
+* ``signoff sim doc/hand.toml loop --corner ff_hot_1v71_rhigh``
+* ``python3 -m tia.polefit build/signoff/hand.sim.loop/spec/loop/ff_hot_1v71_rhigh``
+* ``signoff sim doc/hand.toml operating_point --corner ff_hot_1v71_rlow --schematic``
+* ``signoff sim doc/hand.toml loop --corner ff_hot_1v71_rlow``
+* ``python3 -m tia.polefit build/signoff/hand.sim.loop/spec/loop/ff_hot_1v71_rlow``
+* ``signoff sim doc/hand.toml operating_point --corner ss_cold_1v89_rhigh --schematic``
+* ``signoff sim doc/hand.toml loop --corner ss_cold_1v89_rhigh``
+* ``python3 -m tia.polefit build/signoff/hand.sim.loop/spec/loop/ss_cold_1v89_rhigh``
+
+Hand and fit differ by more than 30 % on: p1 at tt (+36 %), p2 at tt (-42 %), p1 at ss_hot (+36 %), p2 at ss_hot (-30 %), p1 at ss_cold (+36 %), p2 at ss_cold (-32 %), p1 at ff_hot (+34 %), p2 at ff_hot (-47 %), p1 at ff_cold (+35 %), p2 at ff_cold (-53 %), p1 at ss_cold_rlow (+36 %), p2 at ss_cold_rlow (-33 %), p1 at ff_hot_1v71_rhigh (+34 %), p2 at ff_hot_1v71_rhigh (-38 %), p1 at ff_hot_1v71_rlow (+35 %), p2 at ff_hot_1v71_rlow (-41 %), p1 at ss_cold_1v89_rhigh (+38 %), p2 at ss_cold_1v89_rhigh (-42 %).
+
+The hand T_0 reads 16 to 23 % under the fit and the hand p_1 34 to 39 %
+over it, at every corner alike. Both point to a hand R_d1 about a fifth low,
+because T_0 carries R_d1 directly and p_1 carries it through M1's Miller
+capacitance; we have not found the missing term. The hand p_2 from the sum
+of time constants reads 30 to 53 % under the fit, for the reason given under
+"Loop gain", and the d1 node alone lies within 21 % of it. The design is
+placed by the fitted figures.
+
+Against the aims of this re-placement, on the extracted core at every corner
+and at the kept crossing ss_cold_rlow (whole run, values below from it):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Aim
+     - Worst figure
+     - Reached
+   * - zt_high at least 63 dBohm (1 dB inside)
+     - 65.36 dBohm at ss_cold_rlow
+     - yes
+   * - bw_high at least 287.5 MHz (15 % inside)
+     - 394 MHz at ss_hot
+     - yes
+   * - zt_step within 11.5 to 12.5 dB (0.5 dB inside)
+     - 11.74 dB at ss_cold_rlow to 12.33 dB at ff_cold
+     - yes
+   * - high-range damping 0.7 to 0.9 at tt (fit)
+     - 0.82
+     - yes
+   * - high-range damping at least 0.6 at every corner and crossing (fit)
+     - 0.76 at ss_hot
+     - yes
+   * - T_0 at ss_cold held up (fit)
+     - 4.93, against 5.93 at tt (first cut 2.80 and 3.95)
+     - yes
+
 Transimpedance
 --------------
 
@@ -107,143 +344,420 @@ Every resistor is one res_high_po unit, w = 1.41 um and l = 3.2 um, about
      - Value
      - Reason
    * - M1
-     - lvt, 20 x 5 um, L = 0.15 um
-     - gm1 near 9 mS at 0.48 mA for T_0 near 4, with C_gs1 about 85 fF
+     - lvt, 20 x 5 um, L = 0.18 um
+     - gm1 near 4 mS at 0.2 mA; the longer channel raises r_o1 and T_0
    * - RL1
-     - 1 unit and a 90 um header (L = 0.35 um)
-     - leaves d1 at Vgs1 + Vgs2 with 0.5 V across it at tt
+     - 3 units in series and a 50 um header (L = 0.35 um)
+     - sets R_d1 with r_o1 and RF2, so p_2 sits where the damping is near 0.8
    * - M2
-     - lvt, 12 x 5 um, body on s2
-     - 0.87 mA at 15 uA/um, C_gs2 bootstrapped by 1 + gm2 RE2 = 9.4
+     - lvt, 36 x 5 um, body on s2
+     - 0.85 mA under 5 uA/um, Vgs2 low for stage-1 headroom at ss_cold
    * - RE2
      - 3 strings of 2 units, 677 ohm
-     - I2 = Vgs1/RE2 near 0.9 mA and an RL2 drop near 0.5 V
+     - I2 = Vgs1/RE2 near 0.85 mA and an RL2 drop near 0.45 V
    * - RL2
      - 2 units in parallel and a 140 um header
-     - amp_out near 1.3 V, R_eff near 360 ohm
+     - amp_out near 1.32 V at tt
    * - RF1
-     - 7 units in series, 7.1 kohm
-     - 1 + RF1/RE2 = 11.5 gives 64 dBohm at the pin
+     - 6 units in series and a tail of 4 in parallel, 6.3 kohm
+     - 67 dBohm at the pin; the tail centres the range step
    * - RF2
-     - 3 units in series
-     - sets A_2 and R_d1, keeps the d1 pole above 2 GHz
+     - 16 units in series
+     - light local feedback, so R_d1 stays near RL1 || r_o1
    * - low-range branch
      - 1 unit and the 15 um switch
-     - 12.0 dB step at tt, from the closed loop (R3)
+     - range step near 12 dB, sized from the closed loop (R3)
    * - C_E
-     - 2 MIM of 7 x 7 um, one switched off in the low range
-     - zero near 1.2 GHz, flat high range, no peaking
+     - 2 MIM of 7 x 7 um, both switched in for the high range only
+     - zero near 1.3 GHz, which lifts the high range with little overshoot
+   * - lead capacitor
+     - 1 MIM of 5.5 x 5.5 um across the branch unit
+     - feedback zero in the low range only, damping from 0.5 to 0.6
    * - follower
-     - lvt, 40 x 5 um, 4.3 mA
-     - 1/(gm + gmb) = 17 ohm, can sink the load current at every corner
+     - lvt, 40 x 5 um, 4.7 mA
+     - 1/(gm + gmb) near 17 ohm, can sink the load current at every corner
    * - R_s
      - 4 wide units in parallel, 25 ohm
-     - pin impedance near 43 ohm, S22 below -14 dB at every corner
+     - pin impedance near 42 ohm, S22 under -13 dB at every corner
 
 Hand figures beside simulation
 ------------------------------
 
-The hand figures use the operating point of the DC table below (gm1 =
-9.0 mS, gm2 = 12.4 mS, r_o1 = 2.0 kohm, follower gm + gmb = 58 mS) and the
-kit's gate capacitance (about 8.3 fF/um^2, with an overlap of about
-0.3 fF/um of width, which is our estimate). They give R_d1 = 508 ohm,
-A_2 = 0.60, R_eff = 361 ohm, C_in about 370 fF and C_d1, C_o about 85 and
-130 fF. The simulated loop figures come from fitting two poles to Tian's loop
-gain from the loop bench (``signoff sim signoff/tia.toml loop --corner tt``);
-the others from the ac, step and dc benches at tt.
+At tt, with the operating point of the schematic (``signoff sim doc/hand.toml
+operating_point --corner tt --schematic``) and the simulated figures of the
+extracted core from the whole run and the loop fit:
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Hand
-     - Simulated (schematic, tt)
-   * - T_high = T_low at DC
-     - 4.06
-     - 3.94 (fit of the loop bench)
+     - Simulated (extracted, tt)
+   * - T_0, high range
+     - 4.72
+     - 5.93 (fit of the loop bench)
    * - p1, high range
-     - 60 MHz
-     - 64 MHz (fit)
+     - 68 MHz
+     - 50 MHz (fit)
    * - p2, high range
-     - 1.6 GHz
-     - 2.4 GHz (fit)
+     - 484 MHz (sum), 785 MHz (d1 alone)
+     - 832 MHz (fit)
    * - natural frequency and damping, high range
-     - 690 MHz, 1.18
-     - 874 MHz, 1.43 (fit)
-   * - p1, low range
-     - 420 MHz
-     - 418 MHz (fit), damping 0.70
+     - 435 MHz, 0.63
+     - 538 MHz, 0.82 (fit)
    * - Z_t at amp_out, 10 MHz
-     - 3.38 kohm
-     - 3.36 kohm
+     - 4.26 kohm (72.6 dBohm)
+     - 4.65 kohm (73.4 dBohm, amp_zt of signoff/tia_amp.toml)
    * - buffer gain into 50 ohm
-     - 0.506
-     - 0.478
+     - 0.512
+     - 0.482 (zt_high over amp_zt)
    * - Z_t at the pin, high range
-     - 64.7 dBohm
-     - 64.0 dBohm (ac bench)
+     - 66.8 dBohm
+     - 67.0 dBohm (ac bench)
    * - bandwidth, high range
-     - 380 MHz without C_E
-     - 366 MHz with C_E (ac bench)
+     - 482 MHz from the hand poles, without C_E
+     - 477 MHz with C_E (ac bench)
    * - range step
-     - 12.9 dB
-     - 12.04 dB (ac bench)
+     - 12.7 dB (ideal ratio)
+     - 12.21 dB (ac bench)
    * - overshoot, high range
-     - none (overdamped)
-     - 0 % (step bench)
+     - 7.8 % (hand damping)
+     - 0.56 % (step bench)
 
-The high range is overdamped (damping 1.4), not near 0.7 as the plan aimed.
-The bandwidth is still 366 MHz at tt because C_E's zero lifts Z_tinf, and
-the design is left so for this first cut. At ss_cold T_0 falls to 2.8 as
-stage 1 loses current, and the bandwidth falls to 285 MHz: the next round
-should raise T_0 at the slow corners. The hand range step reads 0.9 dB high,
-as the review predicted for the ideal ratio, so the branch was sized from the
-simulated closed loop.
+Crossings
+---------
+
+Each block's benches were run once outside CI at the crossings that the
+specification's ranges allow: slow and cold at 1.71 V with res and cap low
+(ss_cold_rlow), fast and hot at 1.71 V with res and cap high and with them
+low, and slow and cold at 1.89 V with res and cap high. Every bench of
+signoff/tia.toml was run, which covers the shortest bench of each block
+(ac for tia_amp, dc and s22 for tia_buffer, startup for tia_bias).
+
+The first cut (revision 1c11a10, schematic with wire-load estimates) missed
+one row, zt_high at ss_cold_rlow:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - zt_high (dBohm)
+     - bw_high (MHz)
+     - zt_step (dB)
+     - s22 (dB)
+     - wake (ns)
+     - follower (%)
+     - iref (uA)
+     - burst errors
+   * - ss_cold_rlow
+     - 61.85 (missed)
+     - 320
+     - 11.37
+     - -18.7
+     - 5.8
+     - 60.4
+     - 33.5
+     - 0
+   * - ff_hot_1v71_rhigh
+     - 64.67
+     - 313
+     - 12.01
+     - -36.7
+     - 8.2
+     - 112.1
+     - 39.1
+     - 0
+   * - ff_hot_1v71_rlow
+     - 63.07
+     - 361
+     - 11.84
+     - -18.6
+     - 6.9
+     - 101.7
+     - 57.0
+     - 0
+   * - ss_cold_1v89_rhigh
+     - 64.80
+     - 384
+     - 12.13
+     - -23.8
+     - 7.4
+     - 96.3
+     - 27.3
+     - 0
+
+These came from ``signoff sim`` of each bench at a configuration that
+added the four crossings as corners, on the first cut. ss_cold_rlow is now
+a [[corner]] of signoff/tia.toml, so every row holds there in each whole
+run. The re-sized design at the other three, on the extracted core, misses
+no row. Each crossing ran every bench with ``signoff sim`` through a
+configuration in build/ that only includes doc/hand.toml (one a crossing, so
+that the three could run side by side), with ``python3 -m tia.polefit`` on
+the loop runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - zt_high (dBohm)
+     - bw_high (MHz)
+     - zt_step (dB)
+     - s22 (dB)
+     - wake (ns)
+     - follower (%)
+     - iref (uA)
+     - burst errors
+     - damping, high
+     - overshoot, low (%)
+   * - ff_hot_1v71_rhigh
+     - 67.64
+     - 386
+     - 12.16
+     - -30.5
+     - 7.7
+     - 115.8
+     - 39.0
+     - 0
+     - 0.84
+     - 3.6
+   * - ff_hot_1v71_rlow
+     - 66.16
+     - 459
+     - 12.02
+     - -17.6
+     - 5.4
+     - 103.7
+     - 57.0
+     - 0
+     - 0.87
+     - 5.4
+   * - ss_cold_1v89_rhigh
+     - 67.68
+     - 507
+     - 12.29
+     - -22.7
+     - 7.3
+     - 94.9
+     - 27.3
+     - 0
+     - 0.78
+     - 3.3
 
 Noise
 -----
 
-RF1 sets the floor: 4kT/RF1 over 250 MHz is 24 nA rms at the input. M1's
+RF1 sets the floor: 4kT/RF1 over 250 MHz is 26 nA rms at the input. M1's
 channel noise grows as e_n 2 pi f C_in toward the band edge, and the sink's
-diode line adds its mirrored noise at the pin. The noise bench gives 33.5 nA
-at tt (``signoff sim signoff/tia.toml noise --corner tt``), far inside
-200 nA; the shares of the sink and of tia_bias are not yet split out. A lone
-res_high_po unit in .noise gives 4.102 nV/sqrt(Hz) against 4.103 for 4kTR
-at 27 C (run once outside CI on the tt models), so the kit's poly resistors
-do make thermal noise in ngspice.
+diode line adds its mirrored noise at the pin. The noise row reads
+32.0 nA at tt and 36.1 nA (ff_hot) at worst on the extracted core
+(whole run), far inside 200 nA. A lone res_high_po unit in .noise gives
+4.102 nV/sqrt(Hz) against 4.103 for 4kTR at 27 C (run once outside CI on
+the tt models), so the kit's poly resistors do make thermal noise in ngspice.
+
+The shares below split the input-referred noise by block, from each device's
+own output noise in .noise (``python3 doc/noise_shares.py``, on the
+schematic, because extraction renumbers the devices). They add in power.
+The plan's budget had RF1 near 32 nA, M1 near 15 nA, stage 2 and the
+follower near 40 nA and the sink's line near 50 nA. RF1 takes 41 to 50 %
+of the noise power, and the sink's line stays near 13 to 15 nA, far under
+its budget line, because its diode runs at a tenth of the sink current.
+
+.. list-table:: Input-referred noise to 250 MHz at tt (tt, 1.8 V, 27 C)
+   :header-rows: 1
+
+   * - Group
+     - nA rms
+     - Share of power (%)
+   * - RF1
+     - 22.4
+     - 49.8
+   * - M1
+     - 10.1
+     - 10.2
+   * - stage 2 (M2, RL1, RL2, RE2, RF2, headers)
+     - 13.7
+     - 18.6
+   * - follower and series resistor
+     - 3.5
+     - 1.2
+   * - sink and its line (sink, diode, mirror and cascode)
+     - 12.6
+     - 15.9
+   * - rest of tia_bias
+     - 6.5
+     - 4.2
+   * - other (range switch and branch, clamp, photodiode, pins)
+     - 1.1
+     - 0.1
+   * - Total
+     - 31.7
+     - 100.0
+
+From ``signoff sim doc/noise_shares.toml noise_shares --corner tt --schematic`` on the schematic at commit e4feab5 with uncommitted changes, through ``python3 doc/noise_shares.py``.
+
+.. list-table:: Input-referred noise to 250 MHz at ss_hot (ss, 1.71 V, 85 C, res high, cap high)
+   :header-rows: 1
+
+   * - Group
+     - nA rms
+     - Share of power (%)
+   * - RF1
+     - 22.7
+     - 44.2
+   * - M1
+     - 12.8
+     - 14.0
+   * - stage 2 (M2, RL1, RL2, RE2, RF2, headers)
+     - 14.5
+     - 18.0
+   * - follower and series resistor
+     - 3.9
+     - 1.3
+   * - sink and its line (sink, diode, mirror and cascode)
+     - 14.3
+     - 17.5
+   * - rest of tia_bias
+     - 7.4
+     - 4.7
+   * - other (range switch and branch, clamp, photodiode, pins)
+     - 1.3
+     - 0.1
+   * - Total
+     - 34.2
+     - 100.0
+
+From ``signoff sim doc/noise_shares.toml noise_shares --corner ss_hot --schematic`` on the schematic at commit e4feab5 with uncommitted changes, through ``python3 doc/noise_shares.py``.
+
+.. list-table:: Input-referred noise to 250 MHz at ss_cold (ss, 1.71 V, -40 C, res high, cap high)
+   :header-rows: 1
+
+   * - Group
+     - nA rms
+     - Share of power (%)
+   * - RF1
+     - 18.8
+     - 41.1
+   * - M1
+     - 9.6
+     - 10.8
+   * - stage 2 (M2, RL1, RL2, RE2, RF2, headers)
+     - 11.9
+     - 16.6
+   * - follower and series resistor
+     - 3.1
+     - 1.1
+   * - sink and its line (sink, diode, mirror and cascode)
+     - 14.7
+     - 25.1
+   * - rest of tia_bias
+     - 6.7
+     - 5.2
+   * - other (range switch and branch, clamp, photodiode, pins)
+     - 1.1
+     - 0.1
+   * - Total
+     - 29.3
+     - 100.0
+
+From ``signoff sim doc/noise_shares.toml noise_shares --corner ss_cold --schematic`` on the schematic at commit e4feab5 with uncommitted changes, through ``python3 doc/noise_shares.py``.
 
 DC table
 --------
 
-Node voltages and saturation margins in mV, from the end of a 300 ns
-transient on the schematic. The table is generated by
-``python3 doc/dc_table.py``. The slow-and-cold and fast-and-hot crossings
-are not yet run.
+.. code-block:: text
+
+   =============================== === ==== === ======= === ============ ============ ================== ==============
+   case                            in  d1   s2  amp_out out M1 Vds-Vdsat M2 Vds-Vdsat follower Vds-Vdsat sink Vds-Vdsat
+   =============================== === ==== === ======= === ============ ============ ================== ==============
+   tt, 0 uA, high                  572 1192 572 1323    571 1121         670          1095               329
+   tt, 50 uA, high                 613 847  295 1560    688 763          1198         901                504
+   tt, 200 uA, low                 600 976  414 1551    683 896          1069         908                497
+   ss_hot, 0 uA, high              556 1184 556 1247    524 1107         593          1064               219
+   ss_hot, 50 uA, high             608 782  241 1517    645 688          1201         842                410
+   ss_hot, 200 uA, low             593 928  376 1509    641 839          1056         849                403
+   ss_cold, 0 uA, high             621 1331 621 1200    479 1285         514          1195               242
+   ss_cold, 50 uA, high            666 964  317 1462    600 908          1093         984                430
+   ss_cold, 200 uA, low            653 1104 447 1452    595 1052         952          992                422
+   ff_hot, 0 uA, high              530 1068 530 1438    670 963          814          1006               417
+   ff_hot, 50 uA, high             569 755  288 1646    778 636          1278         835                573
+   ff_hot, 200 uA, low             557 866  390 1640    775 752          1170         840                569
+   ff_cold, 0 uA, high             591 1207 591 1397    626 1145         742          1132               452
+   ff_cold, 50 uA, high            624 918  356 1597    734 847          1186         968                606
+   ff_cold, 200 uA, low            613 1028 458 1588    729 960          1075         975                599
+   ss_cold_rlow, 0 uA, high        627 1352 627 1180    449 1305         481          1220               186
+   ss_cold_rlow, 50 uA, high       665 1081 402 1381    549 1025         919          1058               330
+   ss_cold_rlow, 200 uA, low       655 1179 494 1378    547 1126         822          1061               327
+   ff_hot_1v71_rhigh, 0 uA, high   504 1030 504 1289    599 938          698          950                358
+   ff_hot_1v71_rhigh, 50 uA, high  559 607  187 1557    724 498          1303         729                556
+   ff_hot_1v71_rhigh, 200 uA, low  542 759  324 1549    720 655          1156         736                549
+   ff_hot_1v71_rlow, 0 uA, high    515 1061 515 1270    579 963          661          973                290
+   ff_hot_1v71_rlow, 50 uA, high   558 752  277 1477    684 639          1121         804                442
+   ff_hot_1v71_rlow, 200 uA, low   545 859  376 1473    682 751          1018         807                439
+   ss_cold_1v89_rhigh, 0 uA, high  638 1342 638 1370    559 1292         666          1233               362
+   ss_cold_1v89_rhigh, 50 uA, high 676 968  326 1633    685 908          1254         1017               559
+   ss_cold_1v89_rhigh, 200 uA, low 664 1112 461 1620    679 1056         1105         1027               549
+   =============================== === ==== === ======= === ============ ============ ================== ==============
 
 .. code-block:: text
 
-   ==================== === ==== === ======= === ============ ============ ================== ==============
-   case                 in  d1   s2  amp_out out M1 Vds-Vdsat M2 Vds-Vdsat follower Vds-Vdsat sink Vds-Vdsat
-   ==================== === ==== === ======= === ============ ============ ================== ==============
-   tt, 0 uA, high       592 1284 592 1307    566 1202         600          1106               332
-   tt, 50 uA, high      654 914  299 1478    649 813          1089         966                457
-   tt, 200 uA, low      632 1074 442 1473    647 979          938          970                454
-   ss_cold, 0 uA, high  633 1403 633 1219    490 1351         492          1178               268
-   ss_cold, 50 uA, high 707 1015 316 1407    575 942          1021         1026               402
-   ss_cold, 200 uA, low 683 1187 473 1403    573 1121         856          1030               398
-   ff_hot, 0 uA, high   553 1173 553 1392    648 1065         708          1041               402
-   ff_hot, 50 uA, high  610 836  295 1541    725 711          1140         918                513
-   ff_hot, 200 uA, low  589 976  419 1539    724 857          1011         920                511
-   ==================== === ==== === ======= === ============ ============ ================== ==============
+   ============================ ===== ====== ======= ====== ====== ====== ====== ====== ======
+   device at 0 uA               Id mA gm mS  gmbs mS gds mS Cgg fF Cgs fF Cgd fF Cgb fF Cdb fF
+   ============================ ===== ====== ======= ====== ====== ====== ====== ====== ======
+   tt, M1                       0.199 4.075  0.627   0.160  127.8  82.6   23.4   21.8   20.5
+   tt, M2                       0.845 15.923 1.969   0.917  207.2  132.7  42.2   32.3   42.7
+   tt, follower                 4.755 56.770 3.762   3.517  236.9  160.6  44.3   31.9   35.2
+   ss_hot, M1                   0.146 2.631  0.421   0.082  123.7  79.8   23.0   20.8   23.8
+   ss_hot, M2                   0.711 11.919 1.600   0.610  203.4  130.6  41.5   31.3   50.9
+   ss_hot, follower             3.193 39.460 3.306   2.068  230.6  155.6  43.8   31.2   41.6
+   ss_cold, M1                  0.101 2.667  0.430   0.081  124.5  80.0   22.9   21.6   22.3
+   ss_cold, M2                  0.833 18.422 2.646   0.950  208.8  135.7  41.8   31.2   51.6
+   ss_cold, follower            2.427 42.137 3.734   2.183  233.5  157.4  43.7   32.4   40.6
+   ff_hot, M1                   0.316 5.334  0.767   0.271  131.2  85.2   23.7   22.3   18.0
+   ff_hot, M2                   0.884 14.631 1.449   0.961  207.2  131.2  42.4   33.6   34.2
+   ff_hot, follower             7.227 66.155 2.954   5.004  240.0  163.1  44.9   32.0   29.1
+   ff_cold, M1                  0.268 6.484  0.974   0.337  132.6  86.1   23.5   23.0   16.8
+   ff_cold, M2                  1.034 21.956 2.530   1.440  212.9  137.2  42.7   33.1   34.4
+   ff_cold, follower            6.655 78.922 3.825   5.768  244.4  167.4  44.6   32.4   28.5
+   ss_cold_rlow, M1             0.120 3.133  0.502   0.094  125.2  80.8   22.9   21.4   22.2
+   ss_cold_rlow, M2             1.114 23.101 3.309   1.202  210.5  137.8  41.8   30.9   52.2
+   ss_cold_rlow, follower       3.159 49.680 4.505   2.562  235.3  159.4  43.6   32.4   40.6
+   ff_hot_1v71_rhigh, M1        0.196 3.456  0.509   0.179  129.5  83.1   23.7   22.6   18.2
+   ff_hot_1v71_rhigh, M2        0.635 10.933 1.116   0.728  205.6  129.0  42.9   33.7   35.7
+   ff_hot_1v71_rhigh, follower  4.263 49.631 2.562   3.644  236.3  158.2  45.4   32.7   30.3
+   ff_hot_1v71_rlow, M1         0.242 4.197  0.612   0.215  130.2  84.1   23.7   22.5   18.1
+   ff_hot_1v71_rlow, M2         0.859 14.233 1.436   0.957  207.6  131.3  43.0   33.3   36.2
+   ff_hot_1v71_rlow, follower   5.170 55.472 2.905   4.068  238.0  160.0  45.3   32.7   30.3
+   ss_cold_1v89_rhigh, M1       0.159 4.026  0.641   0.121  126.3  82.2   22.9   21.2   22.2
+   ss_cold_1v89_rhigh, M2       0.856 18.836 2.680   0.947  208.3  135.5  41.4   31.4   48.5
+   ss_cold_1v89_rhigh, follower 4.352 59.790 4.616   3.178  236.9  162.0  43.4   31.5   39.0
+   ============================ ===== ====== ======= ====== ====== ====== ====== ====== ======
 
-Every margin is at least 268 mV, above the 100 mV asked of M2 and the sink.
+.. code-block:: text
+
+   ================== ===================================== ======== ===== ===== =========== ======= =========
+   corner             conditions                            unit ohm M1 mA M2 mA follower mA sink mA supply mA
+   ================== ===================================== ======== ===== ===== =========== ======= =========
+   tt                 tt, 1.8 V, 27 C                       1014.9   0.199 0.845 4.755       4.726   6.511
+   ss_hot             ss, 1.71 V, 85 C, res high, cap high  1173.8   0.146 0.711 3.193       4.108   4.674
+   ss_cold            ss, 1.71 V, -40 C, res high, cap high 1118.1   0.101 0.833 2.427       4.240   3.950
+   ff_hot             ff, 1.89 V, 85 C, res low, cap low    899.6    0.316 0.884 7.227       5.236   9.268
+   ff_cold            ff, 1.89 V, -40 C, res low, cap low   857.2    0.268 1.034 6.655       5.532   8.777
+   ss_cold_rlow       ss, 1.71 V, -40 C, res low, cap low   844.3    0.120 1.114 3.159       5.587   5.181
+   ff_hot_1v71_rhigh  ff, 1.71 V, 85 C, res high, cap high  1191.8   0.196 0.635 4.263       3.691   5.672
+   ff_hot_1v71_rlow   ff, 1.71 V, 85 C, res low, cap low    899.6    0.242 0.859 5.170       4.994   7.072
+   ss_cold_1v89_rhigh ss, 1.89 V, -40 C, res high, cap high 1118.1   0.159 0.856 4.352       4.574   6.012
+   ================== ===================================== ======== ===== ===== =========== ======= =========
+
+From ``signoff sim doc/hand.toml operating_point --corner C --schematic`` for every corner C above, on the schematic at commit e4feab5 with uncommitted changes, through ``python3 doc/dc_table.py``. Levels are the mean of the last 30 ns of a 300 ns transient, in mV. The unit is a lone res_high_po (w = 1.41 um, l = 3.2 um) at 0.5 V.
+
+The smallest saturation margin in the 27 cases is that of the sink, 186 mV (ss_cold_rlow, 0 uA, high), above the 100 mV asked of M2 and the sink and the 50 mV asked of the rest.
 
 Output level and follower share
 -------------------------------
 
-vterm is fixed at 0.566 V, the pin level at tt. The figures are from the dc
-bench of a whole run on the schematic (``make signoff``). The load current
-is (vterm - out)/50 ohm, into the pin when positive.
+vterm is fixed at 0.570 V, the pin level at tt. The figures are from the dc
+bench of the whole run on the extracted core. The load current is
+(vterm - out)/50 ohm, into the pin when positive.
 
 .. list-table::
    :header-rows: 1
@@ -254,27 +768,36 @@ is (vterm - out)/50 ohm, into the pin when positive.
      - Load current into the pin
      - Follower share
    * - tt
-     - -0.2 mV
-     - 4.26 mA
-     - +0.00 mA
-     - 100 %
+     - +1.4 mV
+     - 4.73 mA
+     - -0.03 mA
+     - 101 %
    * - ss_hot
-     - -43.9 mV
-     - 3.71 mA
-     - +0.88 mA
-     - 76 %
+     - -46.2 mV
+     - 4.11 mA
+     - +0.92 mA
+     - 77 %
    * - ss_cold
-     - -76.1 mV
-     - 3.85 mA
-     - +1.52 mA
-     - 60 %
+     - -91.1 mV
+     - 4.24 mA
+     - +1.82 mA
+     - 57 %
    * - ff_hot
-     - +82.5 mV
-     - 4.69 mA
-     - -1.65 mA
-     - 135 %
+     - +100.1 mV
+     - 5.24 mA
+     - -2.00 mA
+     - 138 %
    * - ff_cold
-     - +53.5 mV
-     - 4.97 mA
-     - -1.07 mA
-     - 122 %
+     - +56.8 mV
+     - 5.53 mA
+     - -1.14 mA
+     - 121 %
+   * - ss_cold_rlow
+     - -121.9 mV
+     - 5.59 mA
+     - +2.44 mA
+     - 56 %
+
+The share stays above the 50 % row everywhere, but under the plan's 60 %
+at ss_cold and ss_cold_rlow (design notes, "Follower share thin at the slow
+crossings").

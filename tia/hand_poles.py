@@ -3,6 +3,8 @@
 import math
 from typing import NamedTuple
 
+from .polefit import damping, natural_frequency
+
 # hand estimates
 PHOTODIODE = 100e-15
 # wiring on in, d1 and amp_out, rounded from the extracted core at tt (to ground
@@ -54,11 +56,11 @@ class HandPoles(NamedTuple):
 
     @property
     def fn(self):
-        return math.sqrt((1.0 + self.t0) * self.p1 * self.p2)
+        return natural_frequency(self.t0, self.p1, self.p2)
 
     @property
     def zeta(self):
-        return (self.p1 + self.p2) / (2.0 * self.fn)
+        return damping(self.t0, self.p1, self.p2)
 
 
 def parallel(*resistors):

@@ -23,6 +23,15 @@ MIN_POINTS = 10
 MAX_RMS_ERROR = 0.1
 
 
+def natural_frequency(t0, p1, p2):
+    """Closed-loop natural frequency of T0 / ((1 + s/p1)(1 + s/p2)), in the poles' unit."""
+    return math.sqrt((1.0 + t0) * p1 * p2)
+
+
+def damping(t0, p1, p2):
+    return (p1 + p2) / (2.0 * natural_frequency(t0, p1, p2))
+
+
 class TwoPoles(NamedTuple):
     t0: float
     p1: float
@@ -33,11 +42,11 @@ class TwoPoles(NamedTuple):
 
     @property
     def fn(self):
-        return math.sqrt((1.0 + self.t0) * self.p1 * self.p2)
+        return natural_frequency(self.t0, self.p1, self.p2)
 
     @property
     def zeta(self):
-        return (self.p1 + self.p2) / (2.0 * self.fn)
+        return damping(self.t0, self.p1, self.p2)
 
 
 def fit_two_poles(freq, loop_gain):
