@@ -112,6 +112,12 @@ re-sized core moves three things:
   across the low-range branch, because the low range's p_1 is over four
   times the high range's and its damping is the lower of the two.
 
+Stage 1 now runs on less current than in the first cut (0.20 mA at tt
+and 0.10 mA at ss_cold, against 0.48 and 0.20 mA). M1 sits near weak
+inversion, where g_m1 R_L1 follows the voltage across RL1 rather than the
+current, so the headroom that the wider M2 gives back is what holds T_0 up
+at ss_cold, and the longer RL1 string keeps R_d1 high.
+
 The table gives the high range by hand and as fitted, at every corner and
 crossing. The hand column takes gm, gds, the gate and junction capacitances
 and the resistor unit from the operating point of the schematic at each
@@ -244,7 +250,7 @@ corner, and the photodiode and wiring capacitance as estimates.
 
 Hand figures use the formulas of the loop gain section with gm, gds, the gate and drain junction capacitances of M1, M2 and the follower, the headers' gds and the resistor unit from the operating_point run on the schematic at 0 uA. The photodiode's 100 fF and the wiring of 10, 30 and 40 fF on in, d1 and amp_out are hand estimates, and C_E is left out. The last column is 1/(2 pi R_d1 C_d1), the d1 node alone. The fits are of the loop bench on the extracted core.
 
-Runs at commit e4feab5 with uncommitted changes, through ``python3 doc/pole_table.py``:
+Runs at commit 8b24b3b, through ``python3 doc/pole_table.py``:
 
 * ``signoff sim doc/hand.toml operating_point --corner tt --schematic``
 * ``signoff sim signoff/tia.toml loop --corner tt``
@@ -593,7 +599,7 @@ its budget line, because its diode runs at a tenth of the sink current.
      - 31.7
      - 100.0
 
-From ``signoff sim doc/noise_shares.toml noise_shares --corner tt --schematic`` on the schematic at commit e4feab5 with uncommitted changes, through ``python3 doc/noise_shares.py``.
+From ``signoff sim doc/noise_shares.toml noise_shares --corner tt --schematic`` on the schematic at commit 8b24b3b, through ``python3 doc/noise_shares.py``.
 
 .. list-table:: Input-referred noise to 250 MHz at ss_hot (ss, 1.71 V, 85 C, res high, cap high)
    :header-rows: 1
@@ -626,7 +632,7 @@ From ``signoff sim doc/noise_shares.toml noise_shares --corner tt --schematic`` 
      - 34.2
      - 100.0
 
-From ``signoff sim doc/noise_shares.toml noise_shares --corner ss_hot --schematic`` on the schematic at commit e4feab5 with uncommitted changes, through ``python3 doc/noise_shares.py``.
+From ``signoff sim doc/noise_shares.toml noise_shares --corner ss_hot --schematic`` on the schematic at commit 8b24b3b, through ``python3 doc/noise_shares.py``.
 
 .. list-table:: Input-referred noise to 250 MHz at ss_cold (ss, 1.71 V, -40 C, res high, cap high)
    :header-rows: 1
@@ -659,7 +665,7 @@ From ``signoff sim doc/noise_shares.toml noise_shares --corner ss_hot --schemati
      - 29.3
      - 100.0
 
-From ``signoff sim doc/noise_shares.toml noise_shares --corner ss_cold --schematic`` on the schematic at commit e4feab5 with uncommitted changes, through ``python3 doc/noise_shares.py``.
+From ``signoff sim doc/noise_shares.toml noise_shares --corner ss_cold --schematic`` on the schematic at commit 8b24b3b, through ``python3 doc/noise_shares.py``.
 
 DC table
 --------
@@ -748,7 +754,7 @@ DC table
    ss_cold_1v89_rhigh ss, 1.89 V, -40 C, res high, cap high 1118.1   0.159 0.856 4.352       4.574   6.012
    ================== ===================================== ======== ===== ===== =========== ======= =========
 
-From ``signoff sim doc/hand.toml operating_point --corner C --schematic`` for every corner C above, on the schematic at commit e4feab5 with uncommitted changes, through ``python3 doc/dc_table.py``. Levels are the mean of the last 30 ns of a 300 ns transient, in mV. The unit is a lone res_high_po (w = 1.41 um, l = 3.2 um) at 0.5 V.
+From ``signoff sim doc/hand.toml operating_point --corner C --schematic`` for every corner C above, on the schematic at commit 8b24b3b, through ``python3 doc/dc_table.py``. Levels are the mean of the last 30 ns of a 300 ns transient, in mV. The unit is a lone res_high_po (w = 1.41 um, l = 3.2 um) at 0.5 V.
 
 The smallest saturation margin in the 27 cases is that of the sink, 186 mV (ss_cold_rlow, 0 uA, high), above the 100 mV asked of M2 and the sink and the 50 mV asked of the rest.
 
