@@ -153,9 +153,9 @@ The crossing run of the first cut (ss, -40 C, 1.71 V, res and cap low) read
 zt_high = 61.85 dBohm, under the 62 dBohm limit
 (``signoff sim`` of the ac bench with that corner added). The transimpedance
 follows the absolute res_high_po value through R_eff, and T0 was 2.36 there,
-so T/(1 + T) lost another 0.7 dB. The re-placed poles raised T0 to 3.9 at
-that crossing and the new RF2 raised R_eff, so it reads 64.9 dBohm on the
-schematic. The crossing is kept as the corner ss_cold_rlow of
+so T/(1 + T) lost another 0.7 dB. The re-placed poles raised T0 to 4.5 at
+that crossing and the longer RF2 raised R_eff, so it reads 65.4 dBohm on the
+extracted core (whole run at commit e4feab5). The crossing is kept as the corner ss_cold_rlow of
 signoff/tia.toml, so every row is held there in CI.
 
 Low range rang with the fixed peaking capacitor
@@ -175,17 +175,20 @@ first whole run with the drawn core read overshoot_low = 11.3 % at ss_hot
 (``signoff run signoff/tia.toml``). The wiring on d1 and amp_out lowers p2, which the low range, with
 its high p1, feels most. A 5.5 x 5.5 um MIM (about 60 fF) across the branch
 unit now adds a feedback zero in the low range alone (in the high range the
-open switch leaves it floating). The step bench on the extracted core reads
-2.6 % at ss_hot and 0.9 % at tt, and bw_low stays above 1 GHz.
+open switch leaves it floating). With it, the step bench on the extracted
+core read 2.6 % at ss_hot; after the later rise of R_d1 the whole run at
+commit e4feab5 reads 4.6 % at tt and 7.1 % at worst (ss_cold_rlow), and
+bw_low stays above 950 MHz.
 
 Range step off centre with whole RF1 units
 ------------------------------------------
 
 After the re-sizing, RF1 of seven units gave a range step of 12.87 dB at tt
 and six units gave 11.52 dB at ss_cold, each too near one edge of the 11 to
-13 dB window for mismatch. RF1 is now six units in series and a tail of three
-in parallel (6.3 kohm), which put the schematic's step between 11.9 and
-12.4 dB over the corners and crossings. Every element is still a count of
+13 dB window for mismatch. RF1 is now six units in series and a tail of four
+in parallel (6.25 kohm), which puts the step of the extracted core between
+11.74 dB (ss_cold_rlow) and 12.33 dB (ff_cold) in the whole run at commit
+e4feab5. Every element is still a count of
 one unit, so the step remains a ratio of counts.
 
 Wire-load estimates were low
