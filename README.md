@@ -35,7 +35,7 @@ start-up feeds a sink that tracks the second stage's current.
 | port | direction | function |
 |---|---|---|
 | in | input | photodiode anode, through the bond wire; photocurrent flows into the IP |
-| out | output | 50 ohm pin, DC-coupled to a termination at vterm (0.566 V in the benches) |
+| out | output | 50 ohm pin, DC-coupled to a termination at vterm (0.570 V in the benches) |
 | range_low | input, 1.8 V CMOS | 1 selects the low range (12 dB less transimpedance) |
 | power_down | input, 1.8 V CMOS | 1 removes the supply current; 0 wakes the IP |
 | vdd, vss | supply | 1.71 to 1.89 V; vss ties the substrate |
