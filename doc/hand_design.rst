@@ -13,7 +13,9 @@ and are not read from the paper.
 Each simulated figure names its run and its view. "Extracted" means that
 tia_amp was simulated from the netlist that signoff extracts from the drawn
 core (capacitance only), with tia_buffer and tia_bias from their schematics.
-"Schematic" means every cell from cells/, with no wiring capacitance.
+"Schematic" means every cell from cells/, with no wiring capacitance. Every
+row's tt and worst figures, in both views, stand in the README's results
+table, from the whole run at commit e4feab5.
 
 Topology
 --------
