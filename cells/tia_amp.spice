@@ -16,7 +16,7 @@ xm1 d1 in vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.18 nf=20 ad=14.5 as=15.9
 xm2 amp_out d1 s2 s2 sky130_fd_pr__nfet_01v8_lvt w=180 l=0.15 nf=36 ad=26.1 as=27.6 pd=190 ps=201
 
 * power-down headers
-* Ron about 55 and 20 ohm at tt, 3 % of RL1 and RL2. L = 0.35 um because
+* Ron about 55 and 20 ohm at tt, under 4 % of RL1 and RL2. L = 0.35 um because
 * at 0.15 um their subthreshold leakage alone was 2.6 uA at ff_hot.
 xh1 h1 power_down vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.35 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.5
 xh2 h2 power_down vdd vdd sky130_fd_pr__pfet_01v8 w=140 l=0.35 nf=28 ad=20.3 as=21.8 pd=148 ps=159
