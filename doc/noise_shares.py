@@ -2,41 +2,16 @@
 """Noise shares of the blocks for the hand design, as reStructuredText list-tables."""
 
 import argparse
-import subprocess
 import sys
-from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from dc_table import ROOT, commit, simulate
+
+sys.path.insert(0, str(ROOT))
 from tia.measure import MeasurementError  # noqa: E402
 from tia.noise_shares import F_STOP, read_run  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "doc/noise_shares.toml"
 BENCH = "noise_shares"
-RUNS = ROOT / "build/signoff/noise_shares.sim.noise_shares/spec" / BENCH
-
-
-def simulate(corner):
-    command = ["signoff", "sim", CONFIG, BENCH, "--corner", corner, "--schematic"]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=900)
-    sys.stderr.write(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise SystemExit(f"{' '.join(command)} ended with exit {result.returncode}")
-    if "Schematic of" not in result.stdout:
-        raise SystemExit(f"{' '.join(command)} did not say that it simulated the schematic")
-    folder = RUNS / corner
-    deck = folder / "run.sp"
-    if not deck.is_file():
-        raise SystemExit(f"{' '.join(command)} left no {deck.relative_to(ROOT)}")
-    conditions = deck.read_text().splitlines()[0].lstrip("* ").removeprefix("run at ")
-    return " ".join(command), folder, conditions
-
-
-def commit():
-    def git(*args):
-        return subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    head = git("rev-parse", "--short", "HEAD") or "unknown"
-    return head + (" with uncommitted changes" if git("status", "--porcelain") else "")
 
 
 def table(corner, conditions, result):
@@ -59,7 +34,7 @@ def main():
 
     revision = commit()
     for index, corner in enumerate(args.corner or ["tt"]):
-        command, folder, conditions = simulate(corner)
+        command, folder, conditions = simulate(CONFIG, BENCH, corner, schematic=True)
         try:
             result = read_run(folder)
         except MeasurementError as error:
