@@ -1,0 +1,131 @@
+"""Block simulations of the model bench, run in one folder at one corner."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from .measure import MeasurementError
+from .network import write_network
+from .post import read_loop_gain
+from .wrdata import read_wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
+
+# each deck and the files it must leave
+DECKS = {
+    "closed": ("benches/model/closed.sp", ["levels.txt", "ac_high.txt", "ac_low.txt"]),
+    "noise": ("benches/noise.sp", ["noise_high.txt", "zt_noise.txt"]),
+    "loop": ("benches/loop.sp", ["loop_high_v.txt", "loop_high_i.txt", "loop_low_v.txt", "loop_low_i.txt"]),
+    "network": ("benches/model/network.sp", ["network_high.txt", "network_low.txt"]),
+    "open_loop": ("benches/model/open_loop.sp", ["open_high.txt", "open_low.txt", "open_noise.txt"]),
+    "buffer": ("benches/model/buffer.sp", ["buffer.txt"]),
+}
+TIMEOUT_S = 600
+
+
+def inline(path, seen=()):
+    """Deck text with the project's own includes pasted in, as signoff does."""
+    lines = []
+    for line in (ROOT / path).read_text().splitlines():
+        match = INCLUDE.match(line)
+        if match and (ROOT / match.group(1)).is_file():
+            if match.group(1) in seen:
+                raise MeasurementError(f"{path} includes {match.group(1)} in a loop")
+            lines += inline(match.group(1), seen + (match.group(1),))
+        else:
+            lines.append(line)
+    return lines
+
+
+def compose(deck, header, netlist, params=None):
+    """Title, the corner's header and cells, then the deck's body.
+
+    Values in params replace the deck's own defaults on its .param lines.
+    """
+    lines = inline(deck)
+    title, body = lines[0], lines[1:]
+    params = dict(params or {})
+    for index, line in enumerate(body):
+        if not line.lstrip().lower().startswith(".param"):
+            continue
+        for name in list(params):
+            pattern = re.compile(rf"\b{name}\s*=\s*\S+")
+            if pattern.search(line):
+                line = pattern.sub(f"{name}={params.pop(name):.9g}", line)
+        body[index] = line
+    if params:
+        raise MeasurementError(f"{deck} has no .param for {', '.join(params)}")
+    text = [title, f".include {header}", f".include {netlist}"] + body
+    return "\n".join(text) + "\n"
+
+
+def run(name, folder, header, netlist, params=None):
+    """Run one deck in folder; its files must all be there afterwards."""
+    deck, outputs = DECKS[name]
+    folder = Path(folder)
+    for output in outputs:
+        (folder / output).unlink(missing_ok=True)
+    source = folder / f"{name}.sp"
+    source.write_text(compose(deck, header, netlist, params))
+    with open(folder / f"{name}.log", "w") as log:
+        try:
+            result = subprocess.run(["ngspice", "-b", source.name], cwd=folder, stdout=log,
+                                    stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
+        except subprocess.TimeoutExpired:
+            raise MeasurementError(f"{name}: ngspice ran past {TIMEOUT_S} s") from None
+    if result.returncode != 0:
+        raise MeasurementError(f"{name}: ngspice exited with {result.returncode}, see {name}.log")
+    errors = [line for line in (folder / f"{name}.log").read_text(errors="replace").splitlines()
+              if line.lstrip().lower().startswith("error")]
+    if errors:
+        raise MeasurementError(f"{name}: ngspice reported {errors[0].strip()!r}, see {name}.log")
+    missing = [output for output in outputs if not (folder / output).is_file()]
+    if missing:
+        raise MeasurementError(f"{name}: ngspice left no {', '.join(missing)}, see {name}.log")
+
+
+def read_levels(folder):
+    """DC levels from the one-row wrdata file of an operating point.
+
+    The op plot's first column is whatever ngspice takes as its scale, so the
+    levels are found by name.
+    """
+    path = Path(folder) / "levels.txt"
+    if not path.is_file():
+        raise MeasurementError("levels.txt: missing")
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(rows) != 2 or len(rows[0]) != len(rows[1]):
+        raise MeasurementError("levels.txt: not one header row and one row of values")
+    levels = {}
+    for name, text in zip(*rows):
+        try:
+            levels[name] = float(text)
+        except ValueError:
+            raise MeasurementError(f"levels.txt: {name} = {text} is not a number") from None
+    wanted = {"in": "in_v", "s2": "s2_v", "amp_out": "amp_out_v", "out": "out_v"}
+    missing = [column for column in wanted.values() if column not in levels]
+    if missing:
+        raise MeasurementError(f"levels.txt: no {', '.join(missing)}")
+    if not all(np.isfinite(levels[column]) for column in wanted.values()):
+        raise MeasurementError("levels.txt: a level is not finite")
+    return {key: levels[column] for key, column in wanted.items()}
+
+
+def simulate(folder, header, netlist):
+    """Every block simulation of one corner, in order; the levels come first."""
+    folder = Path(folder)
+    run("closed", folder, header, netlist)
+    levels = read_levels(folder)
+    run("noise", folder, header, netlist)
+    run("loop", folder, header, netlist)
+
+    network_text, _ = write_network(Path(netlist).read_text())
+    (folder / "network.spice").write_text(network_text)
+    run("network", folder, header, netlist, {"s2_level": levels["s2"], "in_level": levels["in"]})
+    run("open_loop", folder, header, netlist, {"in_level": levels["in"]})
+    run("buffer", folder, header, netlist, {"amp_out_level": levels["amp_out"]})
+    return levels
