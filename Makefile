@@ -5,8 +5,9 @@ CORNER ?= tt
 BENCH ?= ac
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+EYE_MODELS := build/signoff/tia.sim.model/spec/model
 
-.PHONY: setup sim test signoff check prbs layout layout-png clean
+.PHONY: setup sim test signoff check prbs eye layout layout-png clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -38,6 +39,17 @@ check: test signoff
 
 prbs:
 	$(PYTHON) -m tia.prbs > benches/prbs7.inc
+
+# PRBS15 eye of the model at every corner and range, kept in runs/eye.csv.
+# Too long for CI. The recorder runs even when the model bench fails, so the
+# corners that have no model are still written down as failed lines.
+eye: layout
+	@echo "== signoff sim signoff/tia.toml model"
+	@signoff sim signoff/tia.toml model; bench=$$?; \
+	echo "== eye record"; \
+	$(PYTHON) -m tia.eye_record --models $(EYE_MODELS) --output runs/eye.csv; record=$$?; \
+	[ $$bench -eq 0 ] || echo "the model bench ended with exit $$bench"; \
+	[ $$bench -eq 0 ] && [ $$record -eq 0 ]
 
 # The drawn core, rebuilt from layout/tia_amp.py on every call
 layout:

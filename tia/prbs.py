@@ -1,23 +1,31 @@
-"""PRBS7 pattern and the PWL bit source of the burst testbench."""
+"""PRBS patterns and the PWL bit source of the burst testbench."""
 
 import argparse
 import sys
 
 PERIOD = 127
+PERIOD15 = 32767
 EDGE = 150e-12
 
 
-def prbs7(count=PERIOD):
-    """Bits of x^7 + x^6 + 1 from an all-ones register, seed bits first.
-
-    Every bit obeys bit[n] = bit[n-6] xor bit[n-7].
-    """
-    register = [1] * 7
+def _lfsr(order, count):
+    """Bits of x^order + x^(order-1) + 1 from an all-ones register, seed bits first."""
+    register = [1] * order
     bits = []
     for _ in range(count):
         bits.append(register[0])
         register = register[1:] + [register[0] ^ register[1]]
     return bits
+
+
+def prbs7(count=PERIOD):
+    """Bits of x^7 + x^6 + 1, each obeying bit[n] = bit[n-6] xor bit[n-7]."""
+    return _lfsr(7, count)
+
+
+def prbs15(count=PERIOD15):
+    """Bits of x^15 + x^14 + 1, each obeying bit[n] = bit[n-14] xor bit[n-15]."""
+    return _lfsr(15, count)
 
 
 def pwl_points(bits, start, bit_time, edge=EDGE):

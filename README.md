@@ -173,6 +173,20 @@ make check
 configuration in signoff/, and prints signoff/pending. While designing,
 `make sim BENCH=ac CORNER=tt` runs one bench at one corner.
 
+`make eye` runs the model bench at every corner (`signoff sim
+signoff/tia.toml model`) and then `python3 -m tia.eye_record`, which sends
+four periods of PRBS15 (131068 bits at 400 Mb/s, 150 ps edges) through each
+corner's model in both ranges, with 20 uA peak in the high range and 200 uA in
+the low range. The noise is an estimate drawn from the model's input noise
+density with a fixed seed for each line, because ngspice has no seeded
+transient noise. The sampling delay is the one of highest Q, and the eye
+width is the span of delays over which every one stays above, and every zero
+below, the threshold halfway between their mean levels. runs/eye.csv gets a
+line for each corner and range with its seed and command. A missing or
+unreadable model is a failed line, and the command then exits non-zero after
+writing the file; a closed eye is a line with status closed. CI does not run
+`make eye`, and runs/eye.csv is kept in git.
+
 The input-referred noise of each block (RF1, M1, stage 2, follower, the
 sink's line and the rest of tia_bias) comes from
 `python3 doc/noise_shares.py --corner tt`. It runs the noise_shares bench of
