@@ -6,7 +6,7 @@ BENCH ?= ac
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup sim test signoff check prbs layout layout-png clean
+.PHONY: setup sim test signoff check prbs layout layout-png plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -45,6 +45,13 @@ layout:
 
 layout-png:
 	$(PYTHON) layout/tia_amp.py --png doc/tia_amp_layout.png
+
+# Datasheet plots from the last whole run (make signoff), named on every plot
+# by RUN_NAME. RUN_DIR can point at another run's spec folder.
+RUN_DIR ?= build/signoff/tia/spec
+RUN_NAME ?= signoff run signoff/tia.toml
+plots:
+	$(PYTHON) doc/plots.py --dir $(RUN_DIR) --run "$(RUN_NAME)"
 
 clean:
 	rm -rf build
