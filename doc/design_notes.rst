@@ -199,3 +199,18 @@ first drawn core extracted to 8.8 fF on in but 36 fF on d1 and 24 fF on
 amp_out, because the channel tracks between the resistor array and the
 device row are long (``signoff run signoff/tia_amp.toml``, pex). The
 estimates are gone now that every row runs on the extracted core.
+
+Model read the bandwidth high with a constant output resistance
+---------------------------------------------------------------
+
+The first model took the amplifier's output node as a plain resistance,
+R_eff times 1/beta(s) times the closed loop and the buffer. Evaluated on the
+block simulations of the model bench at tt (``signoff sim model tt`` on the
+extracted core), it read bw_high 512.7 MHz against 479.3 MHz on transistors
+(+7.0 %) and bw_low 38.7 % high. amp_out carries the buffer's input, M2's
+drain and the RF2 and channel wiring, and its own roll-off (0.84 of its DC
+value with 45 deg of lag at 1 GHz) sits outside the global loop. The model
+now takes that node's response from the open-loop block simulation, v(amp_out)
+beta(s) over the feedback current, normalised to R_eff. With it the same
+files give 477.2 MHz (-0.4 %) and bw_low 8.8 % high, and the two-pole fit of
+the loop gain is the only approximation left in the high range.

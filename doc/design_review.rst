@@ -56,9 +56,12 @@ item stands in signoff/pending.
      - A two-pole model with a constant feedback factor drops the zero of the
        peaking capacitor and reads the bandwidth 10 to 35 % low.
      - blocking for model_agreement
-     - The model will take the feedback network's own response beta(s).
-     - Not yet run: the model and its bench are not built
-       (model_agreement stands in pending).
+     - The model takes beta(s) as the current ratio of the feedback network
+       alone, cut out of the extracted core and simulated at the same corner,
+       and the output node's own response beside the buffer's.
+     - model_agreement (model.bw_error_pct) at every corner; the tests
+       test_feedback_zero_moves_bandwidth and test_two_pole_bandwidth of
+       tests/test_model.py.
    * - R5
      - A dead bias passes almost every row, because the termination itself
        biases the follower.
@@ -122,3 +125,18 @@ item stands in signoff/pending.
        paths.
      - The [[fault]] branch_wrong_end (the branch unit joined to s2 instead
        of feedback), caught by lvs.
+   * - L4
+     - runs/ is ignored by git, so the eye record never reaches a clone.
+     - blocking for the eye record
+     - .gitignore ignores runs/* but lets runs/eye.csv through, and the file
+       names its generator in its first lines.
+     - runs/eye.csv in the repository.
+   * - L5
+     - The pole fit, the eye measurement, the supply rejection, the overload
+       limit and the recovery time are the project's own measurements and had
+       no tests.
+     - blocking for the datasheet figures
+     - Each measurement comes with a known-answer test and a test that a
+       garbled or truncated input fails.
+     - tests/test_polefit.py, tests/test_eye.py, tests/test_model.py and
+       tests/test_datasheet_measure.py.

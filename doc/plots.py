@@ -21,7 +21,11 @@ from PIL import Image, PngImagePlugin  # noqa: E402
 from results_table import ROOT, views  # noqa: E402
 
 sys.path.insert(0, str(ROOT))
+from tia import eye  # noqa: E402
+from tia.eye_record import PEAKS, seed_of  # noqa: E402
 from tia.measure import MeasurementError, final_mean, integrated_noise, zt_at  # noqa: E402
+from tia.model import Model  # noqa: E402
+from tia.prbs import prbs15  # noqa: E402
 from tia.post import F_REF, F_STOP  # noqa: E402
 from tia.wrdata import read_wrdata  # noqa: E402
 
@@ -337,6 +341,10 @@ def main(argv=None):
                         help="the run's netlists folder (default: netlists beside --dir)")
     parser.add_argument("--run", required=True, help="name of the run, printed on every plot")
     parser.add_argument("--out", type=Path, default=ROOT / "doc", help="folder for the PNGs")
+    parser.add_argument("--eye", type=Path, metavar="MODEL_JSON",
+                        help="also draw the eye of this model (model_high.json of a model bench run)")
+    parser.add_argument("--eye-run", default="signoff sim signoff/tia.toml model",
+                        help="name of the run that wrote the model, printed on the eye")
     args = parser.parse_args(argv)
 
     if not args.dir.is_dir():
@@ -357,6 +365,29 @@ def main(argv=None):
     plot_noise(data["noise"], stamp, args.out / "noise.png")
     plot_s22(data["s22"], stamp, args.out / "s22.png")
     plot_wake(data["wake"], stamp, args.out / "wake.png")
+    if args.eye:
+        draw_model_eye(args.eye, f"doc/plots.py at commit {revision()}, from {args.eye_run}, "
+                                 f"{args.eye.parent.name}", args.out / "eye.png")
+
+
+def draw_model_eye(path, stamp, output):
+    """One line of make eye, with its pattern, peak and seed, drawn as an eye."""
+    model = Model.from_json(path)
+    peak = PEAKS[model.range]
+    seed = seed_of(model.corner, model.range)
+    bits = np.tile(np.array(prbs15(), dtype=int), eye.PERIODS)
+    samples = eye.model_waveform(model, bits, peak, seed)
+    measured = eye.measure_eye(samples, bits, eye.SAMPLES_PER_BIT, 1 / eye.BIT_RATE, eye.polarity(model))
+    per_bit = eye.SAMPLES_PER_BIT
+    # traces start at the phase where most samples sit near the threshold, so
+    # the crossings land on 0, 1 and 2 UI
+    swing = abs(measured.one_level - measured.zero_level)
+    near = [np.mean(np.abs(samples[phase::per_bit] - measured.threshold) < 0.1 * swing)
+            for phase in range(per_bit)]
+    offset = int(np.argmax(near))
+    title = (f"Model eye, {model.corner}, {model.range} range, {peak * 1e6:g} uA peak, 400 Mb/s PRBS15: "
+             f"height {measured.height * 1e3:.1f} mV, width {measured.width_ui:.2f} UI, seed {seed}")
+    plot_eye(samples, per_bit, title, stamp, output, offset=offset)
 
 
 if __name__ == "__main__":
