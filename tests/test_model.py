@@ -231,3 +231,17 @@ def test_levels_read(tmp_path):
     (tmp_path / "levels.txt").write_text(
         " vdd  in_v  s2_v  amp_out_v  out_v\n 1.8e+00 5.7e-01 5.6e-01 1.32e+00 5.8e-01\n")
     assert blocks.read_levels(tmp_path) == {"in": 0.57, "s2": 0.56, "amp_out": 1.32, "out": 0.58}
+
+
+# ngspice runs of the bench
+
+@pytest.mark.parametrize("deck, message", [
+    ("tests/cases/model_no_output.sp", "left no case.txt"),
+    ("tests/cases/model_error.sp", "ngspice (reported|exited)"),
+])
+def test_failed_simulation_fails(tmp_path, monkeypatch, deck, message):
+    (tmp_path / "header.spice").write_text("* empty header\n")
+    (tmp_path / "cells.spice").write_text("* no cells\n")
+    monkeypatch.setitem(blocks.DECKS, "case", (deck, ["case.txt"]))
+    with pytest.raises(MeasurementError, match=message):
+        blocks.run("case", tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
