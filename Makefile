@@ -62,8 +62,9 @@ layout-png:
 # by RUN_NAME. RUN_DIR can point at another run's spec folder.
 RUN_DIR ?= build/signoff/tia/spec
 RUN_NAME ?= signoff run signoff/tia.toml
+EYE_MODEL ?= build/signoff/tia.sim.model/spec/model/tt/model_high.json
 plots:
-	$(PYTHON) doc/plots.py --dir $(RUN_DIR) --run "$(RUN_NAME)"
+	$(PYTHON) doc/plots.py --dir $(RUN_DIR) --run "$(RUN_NAME)" --eye $(EYE_MODEL)
 
 clean:
 	rm -rf build

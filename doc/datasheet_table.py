@@ -42,7 +42,7 @@ def row_lines(row, found, view):
         values = [number(low[0]), number(typical[0]), number(high[0]), worst]
     name = row["name"]
     about = row.get("about", "")
-    where = f"{len(figures)} runs" if figures else ""
+    where = f"{len(figures)} corner{'s' if len(figures) > 1 else ''}" if figures else ""
     if row.get("samples"):
         where = f"{row['samples']} mismatch samples"
         if row.get("statistic"):

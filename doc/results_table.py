@@ -41,9 +41,19 @@ def views(folder):
         raise SystemExit(f"no netlists in {folder}")
     extracted = [f.stem for f in files if not f.stem.endswith(".schematic")]
     schematic = [f.stem.removesuffix(".schematic") for f in files if f.stem.endswith(".schematic")]
+
+    # a leaf drawn inside an extracted cell is passed to the benches but never instantiated
+    inside = []
+    for cell in extracted:
+        source = ROOT / "cells" / f"{cell}.spice"
+        words = source.read_text().split() if source.is_file() else []
+        inside += [leaf for leaf in schematic if leaf in words]
+    schematic = [leaf for leaf in schematic if leaf not in inside]
+
     parts = []
     if extracted:
-        parts.append(", ".join(extracted) + " extracted")
+        drawn = f" (with {', '.join(inside)} drawn inside)" if inside else ""
+        parts.append(", ".join(extracted) + " extracted" + drawn)
     if schematic:
         parts.append(", ".join(schematic) + " schematic")
     return "; ".join(parts)

@@ -76,7 +76,7 @@ reason.
 | stability_high | >= 45 | deg | 82.03 | 81.72 (ss_hot) | 80.08 | 79.95 (ss_hot) | met |
 | stability_low | >= 45 | deg | 68.61 | 68.58 (ss_cold_rlow) | 74.89 | 72.77 (ss_cold_rlow) | met |
 | startup | >= 10 | uA | 40.12 | 23.19 (ss_cold) | 40.12 | 23.19 (ss_cold) | met |
-| model_agreement | <= 10 | % | not measured |  | not measured |  | open |
+| model_agreement | <= 10 | % | 0.3242 | 2.307 (ss_hot) | 5.279 | 8.023 (ss_hot) | met |
 | overshoot_high | <= 10 | % | 0.5579 | 2.221 (ss_hot) | 0.8151 | 2.731 (ss_hot) | stretch, met |
 | overshoot_low | <= 10 | % | 4.621 | 7.078 (ss_cold_rlow) | 1.069 | 2.837 (ss_cold_rlow) | stretch, met |
 | powerdown | <= 2 | uA | see worst | 0.1217 (ff_hot) | see worst | 0.1216 (ff_hot) | stretch, met |
@@ -85,8 +85,12 @@ reason.
 | sink_current | >= 3 | mA | 4.726 | 4.108 (ss_hot) | 4.726 | 4.108 (ss_hot) | met |
 | sink_settle | <= 60 | ns | 8.678 | 9.68 (ss_hot) | 8.678 | 9.68 (ss_hot) | met |
 
-Figures from the whole run `make signoff` at commit e4feab5, with tia_amp extracted; tia_bias, tia_buffer schematic.
+Figures from the whole run `make signoff` at commit b2d4523, with tia_amp extracted (with tia_range_switch drawn inside); tia_bias, tia_buffer schematic.
 The schematic columns come from `signoff sim signoff/tia.toml BENCH --schematic` for every bench, with every cell from its schematic and no wiring capacitance.
+
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row with
+its minimum, typical and maximum, the model beside the transistors, the eye,
+the supply rejection, the overload limits and the curves.
 
 Design notes: doc/hand_design.rst (pole placement, crossings, noise shares,
 DC table, hand figures beside simulation), doc/design_review.rst (the
@@ -168,10 +172,19 @@ make setup
 make check
 ```
 
-`make setup` installs the Python packages (numpy, scipy, pytest and klayout, whose module the layout script uses).
+`make setup` installs the Python packages (numpy, scipy, matplotlib, pytest and klayout, whose module the layout script uses).
 `make check` runs the measurement tests and then `signoff run` on each
 configuration in signoff/, and prints signoff/pending. While designing,
 `make sim BENCH=ac CORNER=tt` runs one bench at one corner.
+
+The model bench (`model` in signoff/tia.toml, `python3 -m tia.model_bench`)
+runs at every corner in `make check`. It simulates the blocks that the
+two-pole model of tia/model.py needs (the loop gain, the feedback network cut
+out of the extracted core, the amplifier with its loop open, and the buffer)
+through the corner's header and netlist, builds the model of each range, runs
+the transistors' own closed loop, and prints bw_error_pct with the model's
+bandwidth, transimpedance and noise beside the transistors'. It writes
+model_high.json and model_low.json into its run folder.
 
 `make eye` runs the model bench at every corner (`signoff sim
 signoff/tia.toml model`) and then `python3 -m tia.eye_record`, which sends
@@ -186,6 +199,11 @@ line for each corner and range with its seed and command. A missing or
 unreadable model is a failed line, and the command then exits non-zero after
 writing the file; a closed eye is a line with status closed. CI does not run
 `make eye`, and runs/eye.csv is kept in git.
+
+`make plots` draws the datasheet's curves (doc/zt.png, noise.png, s22.png,
+wake.png) from the last whole run's bench folders with doc/plots.py, and the
+model eye (doc/eye.png) from the tt high-range model of `make eye`. Each PNG
+carries the script, the commit and the run that made it.
 
 The input-referred noise of each block (RF1, M1, stage 2, follower, the
 sink's line and the rest of tia_bias) comes from
