@@ -63,8 +63,9 @@ layout-png:
 RUN_DIR ?= build/signoff/tia/spec
 RUN_NAME ?= signoff run signoff/tia.toml
 EYE_MODEL ?= build/signoff/tia.sim.model/spec/model/tt/model_high.json
+EYE_RUN ?= make eye
 plots:
-	$(PYTHON) doc/plots.py --dir $(RUN_DIR) --run "$(RUN_NAME)" --eye $(EYE_MODEL)
+	$(PYTHON) doc/plots.py --dir $(RUN_DIR) --run "$(RUN_NAME)" --eye $(EYE_MODEL) --eye-run "$(EYE_RUN)"
 
 clean:
 	rm -rf build
