@@ -65,6 +65,16 @@ def read_values(path, values):
             values[record["row"]].append(record)
 
 
+def rows_and_values(path):
+    """The configuration, every row (locked first, then the project's) and the run's figures."""
+    config = tomllib.loads((ROOT / "signoff/tia.toml").read_text())
+    rows = tomllib.loads((ROOT / "signoff/tia.limits.toml").read_text()).get("spec", [])
+    rows += config.get("spec", [])
+    values = defaultdict(list)
+    read_values(path, values)
+    return config, rows, values
+
+
 def schematic_runs(benches):
     """Every bench at every corner with all cells from their schematics."""
     values = defaultdict(list)
@@ -111,11 +121,7 @@ def main():
     args = parser.parse_args()
 
     view = views(args.netlists)
-    config = tomllib.loads((ROOT / "signoff/tia.toml").read_text())
-    rows = tomllib.loads((ROOT / "signoff/tia.limits.toml").read_text()).get("spec", [])
-    rows += config.get("spec", [])
-    values = defaultdict(list)
-    read_values(args.values, values)
+    config, rows, values = rows_and_values(args.values)
     schematic = schematic_runs([b["name"] for b in config["bench"]]) if args.schematic else None
 
     head = ["row", "limit", "unit", "tt", "worst corner"]

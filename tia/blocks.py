@@ -1,6 +1,5 @@
 """Block simulations of the model bench, run in one folder at one corner."""
 
-import os
 import re
 import subprocess
 from pathlib import Path
@@ -9,8 +8,6 @@ import numpy as np
 
 from .measure import MeasurementError
 from .network import write_network
-from .post import read_loop_gain
-from .wrdata import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
