@@ -7,6 +7,8 @@ from support import CASES, figures, log_sweep, run_post, write_wrdata
 from test_burst import received
 from test_loop import ideal_phase_margin
 from test_noise_shares import write_noise_shares
+from tia.datasheet_measure import terminal_columns
+from tia.post import overload_devices
 from tia.prbs import prbs7
 
 
@@ -128,6 +130,49 @@ def write_burst(folder):
     return {"errors": 0}
 
 
+def high_pass(freq, gain, corner):
+    s = 1j * freq / corner
+    return gain * s / (1 + s)
+
+
+def write_psrr(folder):
+    freq = log_sweep(1e5, 1e9, per_decade=40)
+    supply = {"high": 0.1, "low": 0.3}
+    expected = {}
+    for name, zt in (("high", 2000), ("low", 500)):
+        write_wrdata(folder / f"psrr_supply_{name}.txt", ("frequency", freq),
+                     {"v(out)": 0.5 * high_pass(freq, supply[name], 100e6), "v(vdd)": np.full(len(freq), 0.5 + 0j)})
+        write_wrdata(folder / f"psrr_signal_{name}.txt", ("frequency", freq), {"v(out)": np.full(len(freq), zt + 0j)})
+        gain = supply[name] * 2.5 / np.sqrt(1 + 2.5 ** 2)
+        expected[f"supply_gain_{name}_db"] = db20(gain)
+        expected[f"psrr_{name}_db"] = db20(zt / gain)
+    return expected
+
+
+def write_overload(folder, sink=4.7e-3):
+    # in rises 5 kohm a uA from 0.57 V, so M1's Vgs reaches 1.95 V at 276 uA (high) or 1104 uA (low)
+    current = np.arange(0, 2e-3, 10e-6)
+    expected = {}
+    for name, slope in (("high", 5000), ("low", 1250)):
+        columns = {column: np.full(len(current), 0.9) for column in terminal_columns(overload_devices())}
+        columns["v(in)"] = 0.57 + slope * current
+        columns["i(vsink)"] = np.full(len(current), sink)
+        write_wrdata(folder / f"overload_{name}.txt", ("i-sweep", current), columns)
+        expected[f"overload_{name}_ua"] = 1.38 / slope * 1e6
+    return expected
+
+
+def write_recovery(folder):
+    t = np.arange(0, 400e-9, 20e-12)
+    expected = {}
+    for name, tau in (("high", 3e-9), ("low", 1e-9)):
+        v = np.where((t > 50e-9) & (t < 150e-9), 0.78, 0.57)
+        v = np.where(t >= 150e-9, 0.57 + 0.2 * np.exp(-(t - 150e-9) / tau), v)
+        write_wrdata(folder / f"recovery_{name}.txt", ("time", t), {"v(out)": v})
+        expected[f"recovery_{name}_ns"] = tau * np.log(100) * 1e9
+    return expected
+
+
 # bench: writer, options, and the figures each file feeds
 BENCHES = {
     "ac": (write_ac, [], {
@@ -152,6 +197,15 @@ BENCHES = {
     "supply": (write_supply, [], {"supply.txt": ["idd_ma"]}),
     "powerdown": (write_powerdown, [], {"powerdown.txt": ["idd_ua"]}),
     "burst": (write_burst, [], {"burst_high.txt": ["errors"], "burst_low.txt": ["errors"]}),
+    "psrr": (write_psrr, [], {
+        "psrr_supply_high.txt": ["supply_gain_high_db", "psrr_high_db"],
+        "psrr_signal_high.txt": ["supply_gain_high_db", "psrr_high_db"],
+        "psrr_supply_low.txt": ["supply_gain_low_db", "psrr_low_db"],
+        "psrr_signal_low.txt": ["supply_gain_low_db", "psrr_low_db"]}),
+    "overload": (write_overload, [], {
+        "overload_high.txt": ["overload_high_ua"], "overload_low.txt": ["overload_low_ua"]}),
+    "recovery": (write_recovery, ["--start", "50e-9", "--fall", "150e-9"], {
+        "recovery_high.txt": ["recovery_high_ns"], "recovery_low.txt": ["recovery_low_ns"]}),
 }
 
 TOLERANCE = {"bw_high_mhz": 0.01, "bw_low_mhz": 0.01, "pm_high_deg": 0.003, "pm_low_deg": 0.003}
@@ -331,3 +385,36 @@ def test_burst_options(tmp_path):
     assert figures(result.stdout) == {"errors": 0}
     result = run_post("burst", "--dir", tmp_path, "--bit", "2.4e-9")
     assert figures(result.stdout)["errors"] > 10
+
+
+def test_overload_names_the_limiting_device(tmp_path):
+    write_overload(tmp_path)
+    result = run_post("overload", "--dir", tmp_path)
+    assert result.returncode == 0
+    assert "high range: xamp.xm1 |Vgs| reaches 1.95 V first" in result.stderr
+    result = run_post("overload", "--dir", tmp_path, "--rating", "1.8")
+    assert figures(result.stdout)["overload_high_ua"] == pytest.approx(1.23 / 5000 * 1e6, rel=1e-6)
+
+
+def test_overload_dead_sink(tmp_path):
+    write_overload(tmp_path, sink=0.2e-3)
+    result = run_post("overload", "--dir", tmp_path)
+    assert result.returncode == 1 and result.stdout == ""
+    assert "sink is dead" in result.stderr
+
+
+def test_recovery_never_settles(tmp_path):
+    write_recovery(tmp_path)
+    t = np.arange(0, 400e-9, 20e-12)
+    v = np.where(t >= 150e-9, 0.575, 0.57)
+    write_wrdata(tmp_path / "recovery_low.txt", ("time", t), {"v(out)": v})
+    result = run_post("recovery", "--dir", tmp_path, "--start", "50e-9", "--fall", "150e-9")
+    assert result.returncode == 0
+    assert figures(result.stdout)["recovery_low_ns"] == pytest.approx(399.98 - 150, rel=1e-6)
+    assert "never settled" in result.stderr
+
+
+def test_recovery_needs_its_edges(tmp_path):
+    write_recovery(tmp_path)
+    result = run_post("recovery", "--dir", tmp_path, "--start", "50e-9")
+    assert result.returncode != 0 and result.stdout == ""

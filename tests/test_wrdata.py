@@ -139,3 +139,20 @@ def test_large_file_is_quick(tmp_path):
     began = time.perf_counter()
     assert len(read_wrdata(path)["a"]) == 100_000
     assert time.perf_counter() - began < 5
+
+
+def test_current_sweep(tmp_path):
+    current = np.arange(12) * 5e-6
+    path = write_wrdata(tmp_path / "dc.txt", ("i-sweep", current), {"v(in)": 0.57 + 6.9e3 * current})
+    data = read_wrdata(path, "i-sweep", real=["v(in)"])
+    np.testing.assert_allclose(data["v(in)"][-1], 0.57 + 6.9e3 * 55e-6)
+    with pytest.raises(MeasurementError, match="scale is i-sweep"):
+        read_wrdata(path, "time")
+
+
+def test_current_sweep_must_strictly_increase(tmp_path):
+    current = np.arange(12) * 5e-6
+    current[6] = current[5]
+    path = write_wrdata(tmp_path / "dc.txt", ("i-sweep", current), {"v(in)": current})
+    with pytest.raises(MeasurementError, match="i-sweep does not strictly increase"):
+        read_wrdata(path)

@@ -9,13 +9,16 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, noise_shares, operating_point
+from . import datasheet_measure, measure, noise_shares, operating_point
 from .measure import MeasurementError, NotSettled
 from .prbs import prbs7
 from .wrdata import read_wrdata
 
+ROOT = Path(__file__).resolve().parents[1]
+
 F_REF = 10e6
 F_STOP = 250e6
+F_SUPPLY_START = 1e6
 
 # sink current at tt, the buffer's design value
 DESIGN_SINK = 4.7e-3
@@ -246,6 +249,71 @@ def bench_burst(folder, args, report):
         report.figure("errors", total)
 
 
+def bench_psrr(folder, args, report):
+    for name in ("high", "low"):
+        with report.attempt(f"supply_gain_{name}_db and psrr_{name}_db"):
+            supply = read_wrdata(folder / f"psrr_supply_{name}.txt", "frequency", cplx=["v(out)", "v(vdd)"])
+            signal = read_wrdata(folder / f"psrr_signal_{name}.txt", "frequency", cplx=["v(out)"])
+            freq = supply["frequency"]
+            if len(freq) != len(signal["frequency"]) or not np.allclose(
+                    freq, signal["frequency"], rtol=1e-6, atol=0):
+                raise MeasurementError(
+                    f"psrr_supply_{name}.txt and psrr_signal_{name}.txt differ in frequency")
+            gain, at = datasheet_measure.worst_supply_gain(
+                freq, supply["v(out)"], supply["v(vdd)"], F_SUPPLY_START, F_STOP)
+            ratio, ratio_at = datasheet_measure.worst_psrr(
+                freq, supply["v(out)"], supply["v(vdd)"], signal["v(out)"], F_SUPPLY_START, F_STOP)
+            report.figure(f"supply_gain_{name}_db", db20(gain))
+            report.figure(f"psrr_{name}_db", db20(ratio))
+            report.note(f"{name} range: worst supply gain at {at / 1e6:.4g} MHz, "
+                        f"worst PSRR at {ratio_at / 1e6:.4g} MHz")
+
+
+def overload_devices():
+    cells = datasheet_measure.read_subcircuits(sorted((ROOT / "cells").glob("*.spice")))
+    instances = datasheet_measure.read_bench_instances(ROOT / "benches" / "leaves.inc", cells)
+    return datasheet_measure.flatten(cells, instances)
+
+
+def bench_overload(folder, args, report):
+    with report.attempt("overload figures"):
+        devices = overload_devices()
+        columns = datasheet_measure.terminal_columns(devices)
+    if report.failed:
+        return
+    report.note(f"{len(devices)} MOS, {len(columns)} nets, rating {args.rating:g} V")
+
+    for name in ("high", "low"):
+        with report.attempt(f"overload_{name}_ua"):
+            data = read_wrdata(folder / f"overload_{name}.txt", "i-sweep", real=columns + ["i(vsink)"])
+            sink = data["i(vsink)"][0]
+            if sink < args.design_sink / 10:
+                raise MeasurementError(
+                    f"overload_{name}.txt: the sink is dead with no photocurrent "
+                    f"({sink * 1e3:.3g} mA against {args.design_sink * 1e3:.3g} mA designed)")
+            limit = datasheet_measure.overload_limit(data["i-sweep"], data, devices, args.rating)
+            report.figure(f"overload_{name}_ua", limit.current * 1e6)
+            message = f"{name} range: {limit.device} |V{limit.pair}| reaches {args.rating:g} V first"
+            if limit.runner_up:
+                current, device, pair = limit.runner_up
+                message += f", then {device} |V{pair}| at {current * 1e6:.4g} uA"
+            report.note(message)
+
+
+def bench_recovery(folder, args, report):
+    for name in ("high", "low"):
+        with report.attempt(f"recovery_{name}_ns"):
+            data = read_wrdata(folder / f"recovery_{name}.txt", "time", real=["v(out)"])
+            t, v = data["time"], data["v(out)"]
+            try:
+                recovery, level = datasheet_measure.recovery_time(t, v, args.start, args.fall, args.band)
+            except NotSettled as error:
+                unsettled(report, f"recovery_{name}_ns", error, args.fall, t[-1], "mV", 1e3)
+                continue
+            report.figure(f"recovery_{name}_ns", recovery * 1e9)
+            report.note(f"{name} range: settles to {level * 1e3:.4g} mV")
+
+
 # command line
 
 BENCHES = {
@@ -263,6 +331,9 @@ BENCHES = {
     "supply": (bench_supply, "active supply current"),
     "powerdown": (bench_powerdown, "power-down supply current"),
     "burst": (bench_burst, "bit errors of a PRBS7 burst, both ranges"),
+    "psrr": (bench_psrr, "worst supply gain and PSRR from 1 to 250 MHz, both ranges"),
+    "overload": (bench_overload, "largest photocurrent within the 1.8 V devices' rating, both ranges"),
+    "recovery": (bench_recovery, "output recovery after an overload pulse, both ranges"),
 }
 
 
@@ -286,6 +357,13 @@ def build_parser():
     sub["dc"].add_argument("--design-sink", type=float, default=DESIGN_SINK, help="design sink current (A)")
     sub["burst"].add_argument("--start", type=float, default=130e-9, help="first bit (s)")
     sub["burst"].add_argument("--bit", type=float, default=2.5e-9, help="bit time (s)")
+    sub["overload"].add_argument("--rating", type=float, default=datasheet_measure.RATING,
+                                 help="highest |Vgs|, |Vgd| and |Vds| (V)")
+    sub["overload"].add_argument("--design-sink", type=float, default=DESIGN_SINK,
+                                 help="design sink current (A); a sink under a tenth of it is dead")
+    sub["recovery"].add_argument("--start", type=float, required=True, help="pulse rising edge (s)")
+    sub["recovery"].add_argument("--fall", type=float, required=True, help="pulse falling edge (s)")
+    sub["recovery"].add_argument("--band", type=float, default=2e-3, help="settling band (V)")
     return parser
 
 

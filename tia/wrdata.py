@@ -7,7 +7,7 @@ import numpy as np
 
 from .measure import MeasurementError
 
-SCALES = ("frequency", "time")
+SCALES = ("frequency", "time", "i-sweep")
 MIN_ROWS = 10
 
 NUMBER = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
@@ -77,7 +77,8 @@ def _columns(name, header):
     if not header or NUMBER_RE.fullmatch(header[0]):
         raise MeasurementError(f"{name}: no header line of vector names")
     if header[0] not in SCALES:
-        raise MeasurementError(f"{name}: the first column is {header[0]}, not a frequency or time scale")
+        raise MeasurementError(
+            f"{name}: the first column is {header[0]}, not a frequency, time or current sweep")
     if header.count(header[0]) > 1:
         raise MeasurementError(f"{name}: the scale appears twice (wr_singlescale not set?)")
 
@@ -131,9 +132,9 @@ def _parse_rows(name, header, rows):
 
 def _check_scale(name, scale, values):
     step = np.diff(values)
-    if scale == "frequency" and np.any(step <= 0):
+    if scale in ("frequency", "i-sweep") and np.any(step <= 0):
         row = int(np.argmax(step <= 0)) + 3
-        raise MeasurementError(f"{name}: frequency does not strictly increase at line {row}")
+        raise MeasurementError(f"{name}: {scale} does not strictly increase at line {row}")
     if scale == "time" and np.any(step < 0):
         row = int(np.argmax(step < 0)) + 3
         raise MeasurementError(f"{name}: time goes backwards at line {row}")
