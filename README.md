@@ -205,6 +205,16 @@ wake.png) from the last whole run's bench folders with doc/plots.py, and the
 model eye (doc/eye.png) from the tt high-range model of `make eye`. Each PNG
 carries the script, the commit and the run that made it.
 
+The datasheet's own measurements run from doc/datasheet.toml, which includes
+signoff/tia.toml and adds three benches: `signoff sim doc/datasheet.toml psrr`
+(supply gain and PSRR from 1 to 250 MHz), `overload` (the largest DC
+photocurrent of each range with every 1.8 V MOS within 1.95 V) and
+`recovery` (the pin's recovery after a 100 ns pulse at that limit). Each runs
+at every corner, and `make check` does not run them. The tables of
+doc/datasheet.rst come from `python3 doc/datasheet_table.py --run NAME
+--update doc/datasheet.rst`, which reads the whole run's values, the model
+bench's figures and runs/eye.csv.
+
 The input-referred noise of each block (RF1, M1, stage 2, follower, the
 sink's line and the rest of tia_bias) comes from
 `python3 doc/noise_shares.py --corner tt`. It runs the noise_shares bench of
