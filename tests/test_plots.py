@@ -9,6 +9,7 @@ from support import ROOT, log_sweep, write_wrdata
 
 sys.path.append(str(ROOT / "doc"))
 import plots  # noqa: E402
+from tia.measure import MeasurementError  # noqa: E402
 
 RUN = "signoff run signoff/tia.toml, synthetic"
 PLOTS = ["zt.png", "noise.png", "s22.png", "wake.png"]
@@ -164,3 +165,16 @@ def test_eye_refuses_bad_records(tmp_path, samples, per_bit, message):
 def test_eye_refuses_a_negative_offset(tmp_path):
     with pytest.raises(ValueError, match="offset"):
         plots.plot_eye(np.zeros(80), 8, "bad", "stamp", tmp_path / "eye.png", offset=-1)
+
+
+def test_model_eye(tmp_path):
+    from test_model import model
+
+    model(corner="tt", range="high").to_json(tmp_path / "model_high.json")
+    plots.draw_model_eye(tmp_path / "model_high.json", "stamp of the test", tmp_path / "eye.png")
+    assert (tmp_path / "eye.png").stat().st_size < 100_000
+
+
+def test_model_eye_needs_a_model(tmp_path):
+    with pytest.raises(MeasurementError, match="missing"):
+        plots.draw_model_eye(tmp_path / "model_high.json", "stamp", tmp_path / "eye.png")

@@ -21,7 +21,6 @@ DECKS = {
     "open_loop": ("benches/model/open_loop.sp", ["open_high.txt", "open_low.txt", "open_noise.txt"]),
     "buffer": ("benches/model/buffer.sp", ["buffer.txt"]),
 }
-TIMEOUT_S = 600
 
 
 def inline(path, seen=()):
@@ -68,12 +67,10 @@ def run(name, folder, header, netlist, params=None):
         (folder / output).unlink(missing_ok=True)
     source = folder / f"{name}.sp"
     source.write_text(compose(deck, header, netlist, params))
+    # signoff's own time-out of the bench bounds the whole command
     with open(folder / f"{name}.log", "w") as log:
-        try:
-            result = subprocess.run(["ngspice", "-b", source.name], cwd=folder, stdout=log,
-                                    stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
-        except subprocess.TimeoutExpired:
-            raise MeasurementError(f"{name}: ngspice ran past {TIMEOUT_S} s") from None
+        result = subprocess.run(["ngspice", "-b", source.name], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT)
     if result.returncode != 0:
         raise MeasurementError(f"{name}: ngspice exited with {result.returncode}, see {name}.log")
     errors = [line for line in (folder / f"{name}.log").read_text(errors="replace").splitlines()
