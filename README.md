@@ -88,6 +88,15 @@ reason.
 Figures from the whole run `make signoff` at commit b2d4523, with tia_amp extracted (with tia_range_switch drawn inside); tia_bias, tia_buffer schematic.
 The schematic columns come from `signoff sim signoff/tia.toml BENCH --schematic` for every bench, with every cell from its schematic and no wiring capacitance.
 
+Two planted faults run with signoff/tia.toml, each a patch that signoff
+applies to a copy. tests/faults/startup_open.patch leaves the bias start-up
+device's drain open, and the startup row catches it.
+tests/faults/buffer_narrow_resistor.patch draws the buffer's series resistor
+units 1.41 um wide instead of 5.73 um, which moves the buffer response that
+the model uses (the model's zt_high drops from 66.9 to 61.8 dBohm at tt in
+`signoff sim signoff/tia.toml model --corner tt` with the patch applied by
+hand), and s22_high catches it at every corner.
+
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row with
 its minimum, typical and maximum, the model beside the transistors, the eye,
 the supply rejection, the overload limits and the curves.
@@ -146,7 +155,7 @@ extraction (capacitance only) and the row amp_zt, the high-range
 transimpedance at amp_out at 10 MHz (benches/amp.sp) with the follower and
 bias of the top cell as its load. The pin's 62 dBohm needs about 69 dBohm
 there with the buffer's worst gain of 0.45. From the run
-`signoff run signoff/tia_amp.toml` at commit e4feab5, on the extracted layout:
+`signoff run signoff/tia_amp.toml` at commit b2d4523 (the same figures as at e4feab5), on the extracted layout:
 
 | corner | amp_zt (dBohm) |
 |---|---|
