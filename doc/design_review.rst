@@ -106,7 +106,9 @@ item stands in signoff/pending.
      - Faults on the core are planted in the layout script and rebuilt with
        ``build = "make layout"``.
      - The [[fault]] branch_wrong_end of signoff/tia_amp.toml, caught by
-       lvs.
+       lvs; the [[fault]] buffer_narrow_resistor of signoff/tia.toml, planted
+       in tia_buffer, which moves the model's buffer response and is caught
+       by s22_high.
    * - L2
      - tia_amp instantiates tia_range_switch from another file, so listing
        tia_amp alone stops LVS, extraction and its bench.
