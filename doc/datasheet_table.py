@@ -64,7 +64,7 @@ def table(values, rows, run, view):
     lines += ["", f"Figures from {run}, with {view}. Min and max are over the corners and",
               "the kept crossing (or the mismatch samples where the row says so), and Typ is",
               "the tt figure (the mean of the samples for a mismatch row).", "", END]
-    return "\n".join(lines) + "\n"
+    return "\n".join(line.rstrip() for line in lines) + "\n"
 
 
 def model_figures(folder, corner):
