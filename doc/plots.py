@@ -25,7 +25,6 @@ from tia import eye  # noqa: E402
 from tia.eye_record import PEAKS, seed_of  # noqa: E402
 from tia.measure import MeasurementError, final_mean, integrated_noise, zt_at  # noqa: E402
 from tia.model import Model  # noqa: E402
-from tia.prbs import prbs15  # noqa: E402
 from tia.post import F_REF, F_STOP  # noqa: E402
 from tia.wrdata import read_wrdata  # noqa: E402
 
@@ -375,9 +374,7 @@ def draw_model_eye(path, stamp, output):
     model = Model.from_json(path)
     peak = PEAKS[model.range]
     seed = seed_of(model.corner, model.range)
-    bits = np.tile(np.array(prbs15(), dtype=int), eye.PERIODS)
-    samples = eye.model_waveform(model, bits, peak, seed)
-    measured = eye.measure_eye(samples, bits, eye.SAMPLES_PER_BIT, 1 / eye.BIT_RATE, eye.polarity(model))
+    _, samples, measured = eye.model_record(model, peak, seed)
     per_bit = eye.SAMPLES_PER_BIT
     # traces start at the phase where most samples sit near the threshold, so
     # the crossings land on 0, 1 and 2 UI

@@ -136,14 +136,21 @@ def model_waveform(model, bits, peak, seed, samples_per_bit=SAMPLES_PER_BIT, bit
     return signal + noise_record(density, count, sample_time, seed)
 
 
-def model_eye(model, peak, seed, periods=PERIODS, samples_per_bit=SAMPLES_PER_BIT, bit_rate=BIT_RATE,
-              edge=EDGE):
-    """Eye of whole PRBS15 periods through the model, and the number of bits."""
+def model_record(model, peak, seed, periods=PERIODS, samples_per_bit=SAMPLES_PER_BIT, bit_rate=BIT_RATE,
+                 edge=EDGE):
+    """Bits of whole PRBS15 periods, the model's output record for them, and its eye."""
     if not (isinstance(periods, Integral) and periods >= 1):
         raise ValueError(f"periods must be a positive integer, not {periods!r}")
     bits = np.tile(np.array(prbs15(), dtype=int), periods)
     samples = model_waveform(model, bits, peak, seed, samples_per_bit, bit_rate, edge)
     eye = measure_eye(samples, bits, samples_per_bit, 1.0 / bit_rate, polarity(model))
+    return bits, samples, eye
+
+
+def model_eye(model, peak, seed, periods=PERIODS, samples_per_bit=SAMPLES_PER_BIT, bit_rate=BIT_RATE,
+              edge=EDGE):
+    """Eye of whole PRBS15 periods through the model, and the number of bits."""
+    bits, _, eye = model_record(model, peak, seed, periods, samples_per_bit, bit_rate, edge)
     return eye, len(bits)
 
 

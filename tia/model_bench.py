@@ -15,9 +15,9 @@ import numpy as np
 
 from . import blocks, measure
 from .measure import MeasurementError
-from .model import BOLTZMANN, F_FLAT, F_NOISE, F_REF, Model, Response
+from .model import BOLTZMANN, F_FLAT, F_REF, Model, Response
 from .polefit import fit_two_poles
-from .post import Report, db20, read_loop_gain
+from .post import Report, db20, input_noise, read_loop_gain
 from .wrdata import read_wrdata
 
 RANGES = ("high", "low")
@@ -71,13 +71,6 @@ def transistors(folder, name):
     return measure.zt_at(freq, z, F_REF), measure.bandwidth_3db(freq, z, F_REF)
 
 
-def transistor_noise(folder):
-    noise = read_wrdata(Path(folder) / "noise_high.txt", "frequency", real=["onoise_spectrum"])
-    gain = read_wrdata(Path(folder) / "zt_noise.txt", "frequency", cplx=["v(out)"])
-    output = measure.integrated_noise(noise["frequency"], noise["onoise_spectrum"], F_NOISE)
-    return output / measure.zt_at(gain["frequency"], gain["v(out)"], F_REF)
-
-
 def compare(folder, corner, temp_c, report):
     """Print the model beside the transistors and write model_RANGE.json."""
     for name in RANGES:
@@ -99,7 +92,7 @@ def compare(folder, corner, temp_c, report):
             report.figure(f"p2_{name}_mhz", model.p2 / 1e6)
             if name == "high":
                 report.figure("noise_model_na", model.noise_rms() * 1e9)
-                report.figure("noise_na", transistor_noise(folder) * 1e9)
+                report.figure("noise_na", input_noise(folder) * 1e9)
 
 
 def environment():

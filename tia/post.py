@@ -91,13 +91,17 @@ def bench_amp(folder, args, report):
         report.figure("zt_amp_dbohm", db20(measure.zt_at(data["frequency"], data["v(amp_out)"], F_REF)))
 
 
+def input_noise(folder):
+    """Output noise to 250 MHz over the 10 MHz transimpedance, in A rms."""
+    noise = read_wrdata(Path(folder) / "noise_high.txt", "frequency", real=["onoise_spectrum"])
+    gain = read_wrdata(Path(folder) / "zt_noise.txt", "frequency", cplx=["v(out)"])
+    output = measure.integrated_noise(noise["frequency"], noise["onoise_spectrum"], F_STOP)
+    return output / measure.zt_at(gain["frequency"], gain["v(out)"], F_REF)
+
+
 def bench_noise(folder, args, report):
     with report.attempt("in_rms_na"):
-        noise = read_wrdata(folder / "noise_high.txt", "frequency", real=["onoise_spectrum"])
-        gain = read_wrdata(folder / "zt_noise.txt", "frequency", cplx=["v(out)"])
-        output = measure.integrated_noise(noise["frequency"], noise["onoise_spectrum"], F_STOP)
-        zt = measure.zt_at(gain["frequency"], gain["v(out)"], F_REF)
-        report.figure("in_rms_na", output / zt * 1e9)
+        report.figure("in_rms_na", input_noise(folder) * 1e9)
 
 
 def bench_noise_shares(folder, args, report):
