@@ -20,7 +20,7 @@ test:
 
 # Every configuration, whole. Only SIGNOFF PASS is signed off; OPEN means
 # that all that failed stands in signoff/pending.
-signoff: layout
+signoff: layout logic
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 		log=build/$$(basename $$config .toml).signoff.log; \
@@ -43,7 +43,7 @@ prbs:
 # PRBS15 eye of the model at every corner and range, kept in runs/eye.csv.
 # Too long for CI. The recorder runs even when the model bench fails, so the
 # corners that have no model are still written down as failed lines.
-eye: layout
+eye: layout logic
 	@echo "== signoff sim signoff/tia.toml model"
 	@signoff sim signoff/tia.toml model; bench=$$?; \
 	echo "== eye record"; \
@@ -69,3 +69,32 @@ plots:
 
 clean:
 	rm -rf build
+
+# Range controller
+# logic builds the d_cosim view that the transistor benches load, with
+# Verilator through ngspice's vlnggen script, because the Icarus view of
+# d_cosim loads only once in an ngspice run and every bench runs several
+# analyses. vlnggen names its output after a .v file and gives an .sv source
+# the bare name .so, which is renamed here. logic-test builds and runs the
+# controller's testbench in Icarus in $SIGNOFF_DIR (build/logic when unset)
+# and fails when either step fails or no failures line is printed.
+VLNGGEN := $(dir $(shell command -v ngspice))../share/ngspice/scripts/vlnggen
+.PHONY: logic logic-test
+
+logic:
+	@rm -rf build/logic/cosim && mkdir -p build/logic/cosim
+	cd build/logic/cosim && ngspice -b $(VLNGGEN) $(CURDIR)/logic/tia_range_ctrl_cosim.sv $(CURDIR)/logic/tia_range_ctrl.sv > vlnggen.log 2>&1 \
+		|| { cat vlnggen.log; exit 1; }
+	@[ -f build/logic/cosim/.so ] || { cat build/logic/cosim/vlnggen.log; echo "vlnggen built no library"; exit 1; }
+	mv build/logic/cosim/.so build/logic/tia_range_ctrl.so
+
+logic-test:
+	@dir="$${SIGNOFF_DIR:-build/logic}"; \
+	mkdir -p "$$dir" || exit 1; \
+	iverilog -g2012 -o "$$dir/tia_range_ctrl_tb.vvp" logic/tia_range_ctrl_tb.sv logic/tia_range_ctrl.sv || exit 1; \
+	vvp -n "$$dir/tia_range_ctrl_tb.vvp" > "$$dir/tia_range_ctrl_tb.log" 2>&1; status=$$?; \
+	cat "$$dir/tia_range_ctrl_tb.log"; \
+	if [ $$status -ne 0 ]; then echo "tia_range_ctrl_tb ended with exit $$status"; exit 1; fi; \
+	if [ "$$(grep -Ec '^failures = [0-9]+$$' "$$dir/tia_range_ctrl_tb.log")" != 1 ]; then \
+		echo "tia_range_ctrl_tb printed no single failures line"; exit 1; fi
+# End of range controller

@@ -8,6 +8,7 @@ vsink vss_buf 0 0
 iph cath junction dc 0
 vrange range_drive 0 0
 vpd pd_drive 0 0
+vdetect detect_drive 0 0
 
 .control
 set wr_singlescale

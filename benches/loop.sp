@@ -13,6 +13,7 @@ iprobe 0 x dc 0 ac {iac}
 iph cath junction dc 0
 vrange range_drive 0 {range*vdd}
 vpd pd_drive 0 0
+vdetect detect_drive 0 0
 
 .control
 set wr_singlescale

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from support import write_wrdata
+from support import ROOT, write_wrdata
 from tia.hand_poles import Inputs, gate_capacitances, hand_poles, inputs_from_point
 from tia.measure import MeasurementError
 from tia.operating_point import DEVICES, NODES, PARAMETERS, margin, read_case
@@ -11,38 +11,68 @@ from tia.operating_point import DEVICES, NODES, PARAMETERS, margin, read_case
 F = 1e-15
 
 # Made-up values chosen to give round numbers by hand:
-# gm2 RE2 = 9, R_o = 600 || 3000 = 500, A_2 = 20 mS * 500 / 10 = 1,
-# R_d1 = 2000 || 2000 || 3000 / 2 = 600, T0 = 10 mS * 600 * 0.9 = 5.4,
-# C_in = 100 + 60 + 20 * (1 + 6) = 300 fF, R_in = 4955 + 450 || 50 = 5000,
-# follower gain = 40 mS * 100 / (1 + 50 mS * 100) = 2/3,
-# C_d1 = 20 + 20 + 10 + 100 / 10 + 15 * 2 = 90 fF,
-# C_o = 20 + 15 + 15 + 30 / 3 + 40 = 100 fF, tau2 = 54 + 50 = 104 ps.
+# (gm2 + gds2) RE2 = 25 mS * 360 = 9, R_o = 1 / (1 + 0.5 + 5 / 10 mS) = 500,
+# A_2 = 20 mS * 500 / 10 = 1, follower gain = (20 - 5 * 1) mS * 360 / 10 = 0.54,
+# R_d1 = 2000 || 2000 || 2000 / 2 = 500, T0 = 10 mS * 500 * 0.54 = 2.7,
+# R_in = 5000 with RF1 taking up 360 || 50,
+# C_in = 100 + 60 + 20 * (1 + 5) = 280 fF (160 fF of it to ground),
+# C_d1 = 20 + 20 + 10 + 100 * 0.46 + 12 * 2 = 120 fF (100 fF of it to ground),
+# b1 = 5000 * 280 fF + 500 * 120 fF = 1.46 ns,
+# b2 = 5000 * 500 * (160 * 100 + 20 * 260) fF^2 = 0.053 ns^2.
 INPUTS = Inputs(
     gm1=10e-3, gds1=0.5e-3, c_gate1=60 * F, c_gd1=20 * F, c_db1=10 * F,
-    gm2=20e-3, c_gate2=100 * F, c_gd2=15 * F, c_db2=15 * F,
-    gm_follower=40e-3, gmb_follower=10e-3, c_gs_follower=30 * F, c_gate_follower=40 * F,
-    rl1=2000.0, rl2=600.0, re2=450.0, rf1=4955.0, rf2=3000.0,
-    c_in_fixed=100 * F, c_d1_wiring=20 * F, c_o_wiring=20 * F, follower_load=100.0)
+    gm2=20e-3, gds2=5e-3, c_gate2=100 * F, c_gd2=12 * F,
+    rl1=2000.0, rl2=1000.0, re2=360.0, rf1=5000.0 - 1 / (1 / 360 + 1 / 50), rf2=2000.0,
+    c_in_fixed=100 * F, c_d1_wiring=20 * F)
 
 
 def test_known_answer():
     hand = hand_poles(INPUTS)
     assert hand.r_o == pytest.approx(500.0)
     assert hand.a2 == pytest.approx(1.0)
-    assert hand.r_d1 == pytest.approx(600.0)
-    assert hand.t0 == pytest.approx(5.4)
-    assert hand.c_in == pytest.approx(300 * F)
-    assert hand.c_d1 == pytest.approx(90 * F)
-    assert hand.c_o == pytest.approx(100 * F)
+    assert hand.follower == pytest.approx(0.54)
+    assert hand.r_d1 == pytest.approx(500.0)
+    assert hand.t0 == pytest.approx(2.7)
+    assert hand.r_in == pytest.approx(5000.0)
+    assert hand.c_in == pytest.approx(280 * F)
+    assert hand.c_d1 == pytest.approx(120 * F)
 
-    p1 = 1 / (2 * math.pi * 1.5e-9)
-    p2 = 1 / (2 * math.pi * 104e-12)
-    assert hand.p1 == pytest.approx(p1)
-    assert hand.p1 == pytest.approx(106.103e6, rel=1e-5)
-    assert hand.p2 == pytest.approx(p2)
-    assert hand.p2_d1 == pytest.approx(1 / (2 * math.pi * 54e-12))
-    assert hand.fn == pytest.approx(math.sqrt(6.4 * p1 * p2))
-    assert hand.zeta == pytest.approx((p1 + p2) / (2 * math.sqrt(6.4 * p1 * p2)))
+    # p1 and p2 are the roots of 1 + b1 s + b2 s^2
+    b1, b2 = 1.46e-9, 0.053e-18
+    w1, w2 = 2 * math.pi * hand.p1, 2 * math.pi * hand.p2
+    assert w1 + w2 == pytest.approx(b1 / b2)
+    assert w1 * w2 == pytest.approx(1 / b2)
+    assert hand.p1 == pytest.approx(112.29e6, rel=1e-4)
+    assert hand.p2 == pytest.approx(4.2719e9, rel=1e-4)
+    assert hand.p2_d1 == pytest.approx(1 / (2 * math.pi * 60e-12))
+    assert hand.fn == pytest.approx(math.sqrt(3.7 * hand.p1 * hand.p2))
+    assert hand.zeta == pytest.approx((hand.p1 + hand.p2) / (2 * math.sqrt(3.7 * hand.p1 * hand.p2)))
+
+
+def test_output_conductance_of_m2():
+    # without gds2 the stage falls back to the plain source follower
+    ideal = hand_poles(INPUTS._replace(gds2=0.0))
+    assert ideal.follower == pytest.approx(20e-3 * 360 / (1 + 20e-3 * 360))
+    assert ideal.r_o == pytest.approx(1000.0 * 2000.0 / 3000.0)
+
+    # r_o2 lowers the follower gain, and with it T0, in two ways
+    hand = hand_poles(INPUTS)
+    assert hand.follower < ideal.follower
+    assert hand.t0 / ideal.t0 == pytest.approx(hand.r_d1 * hand.follower / (ideal.r_d1 * ideal.follower))
+
+
+def test_pole_pair_splits_through_cgd1():
+    # without Cgd1 the two nodes are apart and each keeps its own pole
+    apart = hand_poles(INPUTS._replace(c_gd1=0.0))
+    assert apart.p1 == pytest.approx(1 / (2 * math.pi * apart.r_in * apart.c_in))
+    assert apart.p2 == pytest.approx(apart.p2_d1)
+
+    # with Cgd1 the input pole carries the d1 time constant as well
+    hand = hand_poles(INPUTS)
+    b1 = hand.r_in * hand.c_in + hand.r_d1 * hand.c_d1
+    assert hand.p1 < 1 / (2 * math.pi * hand.r_in * hand.c_in)
+    assert hand.p1 == pytest.approx(1 / (2 * math.pi * b1), rel=0.05)
+    assert hand.p2 > hand.p2_d1
 
 
 def point(**changes):
@@ -63,11 +93,45 @@ def test_gate_capacitances_add_overlaps():
 
 def test_resistors_from_unit_counts():
     inputs = inputs_from_point(point(**{"m1.gds": 1e-3}))
-    assert inputs.rl1 == pytest.approx(2100.0)
+    assert inputs.rl1 == pytest.approx(3100.0)
     assert inputs.rl2 == pytest.approx(550.0)
     assert inputs.re2 == pytest.approx(2000.0 / 3)
-    assert inputs.rf1 == pytest.approx(6000.0 + 1000.0 / 3)
-    assert inputs.rf2 == pytest.approx(10000.0)
+    assert inputs.rf1 == pytest.approx(6250.0)
+    assert inputs.rf2 == pytest.approx(16000.0)
+
+
+def unit_network(cell, prefix, ends):
+    """Resistance between two nodes of the units whose names start with prefix, in units."""
+    units = []
+    for line in cell.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith(prefix) and "sky130_fd_pr__res_high_po" in fields:
+            units.append(fields[1:3])
+    nodes = sorted({node for unit in units for node in unit} - {ends[1]})
+    index = {node: i for i, node in enumerate(nodes)}
+    conductance = np.zeros((len(nodes), len(nodes)))
+    for a, b in units:
+        for node, other in ((a, b), (b, a)):
+            if node in index:
+                conductance[index[node], index[node]] += 1.0
+                if other in index:
+                    conductance[index[node], index[other]] -= 1.0
+    current = np.zeros(len(nodes))
+    current[index[ends[0]]] = 1.0
+    return np.linalg.solve(conductance, current)[index[ends[0]]]
+
+
+def test_unit_counts_follow_the_cell():
+    # the hand resistors must track the drawn counts of cells/tia_amp.spice
+    cell = ROOT / "cells" / "tia_amp.spice"
+    inputs = inputs_from_point(point())
+    headers = {"rl1": 100.0, "rl2": 50.0}
+    groups = {"rl1": ("xrl1", ("h1", "d1")), "rl2": ("xrl2", ("h2", "amp_out")),
+              "re2": ("xre2", ("s2", "vss")), "rf1": ("xrf1", ("s2", "feedback")),
+              "rf2": ("xrf2", ("amp_out", "d1"))}
+    for name, (prefix, ends) in groups.items():
+        hand = getattr(inputs, name) - headers.get(name, 0.0)
+        assert hand == pytest.approx(1000.0 * unit_network(cell, prefix, ends)), name
 
 
 def write_case(folder, case="0u_high", rows=40):

@@ -56,7 +56,8 @@ def compose(deck, header, netlist, params=None):
     if params:
         raise MeasurementError(f"{deck} has no .param for {', '.join(params)}")
     text = [title, f".include {header}", f".include {netlist}"] + body
-    return "\n".join(text) + "\n"
+    # the controller's d_cosim model names its library by the project's root
+    return "\n".join(text).replace("$ROOT", str(ROOT)) + "\n"
 
 
 def run(name, folder, header, netlist, params=None):

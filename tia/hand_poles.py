@@ -7,11 +7,14 @@ from .polefit import damping, natural_frequency
 
 # hand estimates
 PHOTODIODE = 100e-15
-# wiring on in, d1 and amp_out, rounded from the extracted core at tt (to ground
-# and to the nodes that swing against each)
-WIRING = {"in": 10e-15, "d1": 30e-15, "amp_out": 40e-15}
-SERIES_RESISTOR = 25.0
-TERMINATION = 50.0
+# wiring on in and d1, rounded from the extracted core at tt (to ground and to
+# the nodes that swing against each)
+WIRING = {"in": 10e-15, "d1": 30e-15}
+# The closed loop joins feedback to in, so the feedback end of RF1 and the
+# low-range branch hanging on it load the input node too. Rounded from the
+# open-loop impedance at feedback of the extracted core at tt (14 fF on the
+# schematic).
+FEEDBACK_NODE = 50e-15
 
 
 class Inputs(NamedTuple):
@@ -21,22 +24,16 @@ class Inputs(NamedTuple):
     c_gd1: float
     c_db1: float
     gm2: float
+    gds2: float
     c_gate2: float      # M2 gate to source and body, both on s2
     c_gd2: float
-    c_db2: float
-    gm_follower: float
-    gmb_follower: float
-    c_gs_follower: float
-    c_gate_follower: float   # follower gate to drain and body, both at AC ground
     rl1: float
     rl2: float
     re2: float
     rf1: float
     rf2: float
-    c_in_fixed: float = PHOTODIODE + WIRING["in"]
+    c_in_fixed: float = PHOTODIODE + WIRING["in"] + FEEDBACK_NODE
     c_d1_wiring: float = WIRING["d1"]
-    c_o_wiring: float = WIRING["amp_out"]
-    follower_load: float = SERIES_RESISTOR + TERMINATION
 
 
 class HandPoles(NamedTuple):
@@ -46,9 +43,10 @@ class HandPoles(NamedTuple):
     r_d1: float
     r_o: float
     a2: float
+    follower: float
+    r_in: float
     c_in: float
     c_d1: float
-    c_o: float
 
     @property
     def p2_d1(self):
@@ -72,25 +70,31 @@ def hand_poles(x):
 
     A bridging capacitance counts on both of its nodes, as open-circuit time
     constants do: Cgd1 adds Cgd1 (1 + gm1 R_d1) on in and Cgd1 on d1, and
-    Cgd2 adds Cgd2 (1 + A_2) on d1 and Cgd2 on amp_out.
+    Cgd2 adds Cgd2 (1 + A_2) on d1. The in and d1 nodes are one second-order
+    pair through Cgd1, so p1 and p2 are the roots of 1 + b1 s + b2 s^2.
     """
-    degeneration = 1.0 + x.gm2 * x.re2
-    r_o = parallel(x.rl2, x.rf2)
+    # stage 2, with M2's output conductance
+    degeneration = 1.0 + (x.gm2 + x.gds2) * x.re2
+    r_o = 1.0 / (1.0 / x.rl2 + 1.0 / x.rf2 + x.gds2 / degeneration)
     a2 = x.gm2 * r_o / degeneration
+    follower = (x.gm2 - x.gds2 * a2) * x.re2 / degeneration
     r_d1 = parallel(x.rl1, 1.0 / x.gds1, x.rf2 / (1.0 + a2))
-    t0 = x.gm1 * r_d1 * x.gm2 * x.re2 / degeneration
+    t0 = x.gm1 * r_d1 * follower
 
-    c_in = x.c_in_fixed + x.c_gate1 + x.c_gd1 * (1.0 + x.gm1 * r_d1)
-    p1 = 1.0 / (2.0 * math.pi * (x.rf1 + parallel(x.re2, 1.0 / x.gm2)) * c_in)
+    # input and d1 nodes
+    r_in = x.rf1 + parallel(x.re2, 1.0 / x.gm2)
+    c_in_grounded = x.c_in_fixed + x.c_gate1
+    c_in = c_in_grounded + x.c_gd1 * (1.0 + x.gm1 * r_d1)
+    c_d1_grounded = x.c_d1_wiring + x.c_db1 + x.c_gate2 * (1.0 - follower) + x.c_gd2 * (1.0 + a2)
+    c_d1 = c_d1_grounded + x.c_gd1
 
-    # the follower's source follows its gate, which bootstraps C_gs
-    follower_gain = x.gm_follower * x.follower_load / (
-        1.0 + (x.gm_follower + x.gmb_follower) * x.follower_load)
-    c_d1 = x.c_d1_wiring + x.c_gd1 + x.c_db1 + x.c_gate2 / degeneration + x.c_gd2 * (1.0 + a2)
-    c_o = (x.c_o_wiring + x.c_gd2 + x.c_db2 + x.c_gs_follower * (1.0 - follower_gain)
-           + x.c_gate_follower)
-    p2 = 1.0 / (2.0 * math.pi * (r_d1 * c_d1 + r_o * c_o))
-    return HandPoles(t0, p1, p2, r_d1, r_o, a2, c_in, c_d1, c_o)
+    # pole pair
+    b1 = r_in * c_in + r_d1 * c_d1
+    b2 = r_in * r_d1 * (c_in_grounded * c_d1_grounded + x.c_gd1 * (c_in_grounded + c_d1_grounded))
+    root = math.sqrt(b1 * b1 - 4.0 * b2)
+    p1 = 2.0 / (b1 + root) / (2.0 * math.pi)
+    p2 = (b1 + root) / (2.0 * b2) / (2.0 * math.pi)
+    return HandPoles(t0, p1, p2, r_d1, r_o, a2, follower, r_in, c_in, c_d1)
 
 
 def gate_capacitances(point, device):
@@ -110,19 +114,12 @@ def inputs_from_point(point):
     unit = point["unit_ohm"]
     c_gd1, c_gate1 = gate_capacitances(point, "m1")
     c_gd2, c_gate2 = gate_capacitances(point, "m2")
-    c_gd_follower, c_gate_follower = gate_capacitances(point, "follower")
-
-    # the follower's gate sees its source through -cgs plus cgso alone
-    c_gs_follower = point["follower.cgso"] - point["follower.cgs"]
     return Inputs(
         gm1=point["m1.gm"], gds1=point["m1.gds"], c_gate1=c_gate1, c_gd1=c_gd1,
         c_db1=point["m1.capbd"],
-        gm2=point["m2.gm"], c_gate2=c_gate2, c_gd2=c_gd2, c_db2=point["m2.capbd"],
-        gm_follower=point["follower.gm"], gmb_follower=point["follower.gmbs"],
-        c_gs_follower=c_gs_follower,
-        c_gate_follower=c_gd_follower + c_gate_follower - c_gs_follower,
-        rl1=2 * unit + 1.0 / point["h1.gds"],
+        gm2=point["m2.gm"], gds2=point["m2.gds"], c_gate2=c_gate2, c_gd2=c_gd2,
+        rl1=3 * unit + 1.0 / point["h1.gds"],
         rl2=unit / 2 + 1.0 / point["h2.gds"],
         re2=2 * unit / 3,
-        rf1=6 * unit + unit / 3,
-        rf2=10 * unit)
+        rf1=6 * unit + unit / 4,
+        rf2=16 * unit)

@@ -351,3 +351,58 @@ def _eye_opening(samples, bits, right):
     if len(ones) == 0 or len(zeros) == 0:
         return -np.inf
     return float(np.min(ones) - np.max(zeros))
+
+
+# DC transfer
+
+def _dc_sweep(current, values, name):
+    current = _vector(current, "photocurrent")
+    values = _vector(values, name)
+    if len(current) != len(values):
+        raise MeasurementError(f"the sweep has {len(current)} currents but {name} has {len(values)} points")
+    if len(current) < 3:
+        raise MeasurementError("a DC sweep needs at least three points")
+    if current[0] != 0:
+        raise MeasurementError(f"the sweep starts at {current[0]:g} A, not at zero")
+    if np.any(np.diff(current) <= 0):
+        raise MeasurementError("photocurrent does not strictly increase")
+    return current, values
+
+
+def compression_1db(current, out, fit_points=5):
+    """Photocurrent where out's change falls 1 dB under the small-signal line.
+
+    The small-signal gain is the slope of the first fit_points of the sweep.
+    """
+    current, out = _dc_sweep(current, out, "out")
+    if len(current) <= fit_points:
+        raise MeasurementError(f"the sweep needs more than {fit_points} points")
+    gain = np.polyfit(current[:fit_points], out[:fit_points], 1)[0]
+    if gain == 0:
+        raise MeasurementError("out does not move with the photocurrent")
+    ratio = (out[1:] - out[0]) / (gain * current[1:])
+    limit = 10.0 ** (-1.0 / 20.0)
+    below = np.nonzero(ratio < limit)[0]
+    if len(below) == 0:
+        raise MeasurementError(
+            f"out is not 1 dB compressed by {current[-1] * 1e6:.4g} uA, the end of the sweep")
+    k = below[0] + 1
+    if k == 1:
+        raise MeasurementError("out is compressed from the first step of the sweep")
+    return float(np.interp(limit, [ratio[k - 1], ratio[k - 2]], [current[k], current[k - 1]]))
+
+
+def rising_crossing(current, v, threshold):
+    """Photocurrent where v rises through threshold, once and for good."""
+    current, v = _dc_sweep(current, v, "comparator output")
+    high = v > threshold
+    if high[0]:
+        raise MeasurementError("the output is already high with no photocurrent")
+    if not high[-1]:
+        raise MeasurementError(
+            f"the output never rises through {threshold:g} V up to {current[-1] * 1e6:.4g} uA")
+    changes = np.nonzero(high[1:] != high[:-1])[0]
+    if len(changes) != 1:
+        raise MeasurementError(f"the output crosses {threshold:g} V {len(changes)} times")
+    k = changes[0]
+    return float(np.interp(threshold, [v[k], v[k + 1]], [current[k], current[k + 1]]))

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import datasheet_measure, measure, noise_shares, operating_point
+from . import auto_burst, datasheet_measure, measure, noise_shares, operating_point
 from .measure import MeasurementError, NotSettled
 from .prbs import prbs7
 from .wrdata import read_wrdata
@@ -19,6 +19,9 @@ ROOT = Path(__file__).resolve().parents[1]
 F_REF = 10e6
 F_STOP = 250e6
 F_SUPPLY_START = 1e6
+
+# photocurrent at which the input clamp must hold in
+CLAMP_CURRENT = 1e-3
 
 # sink current at tt, the buffer's design value
 DESIGN_SINK = 4.7e-3
@@ -253,6 +256,59 @@ def bench_burst(folder, args, report):
         report.figure("errors", total)
 
 
+def bench_trip(folder, args, report):
+    columns = ["v(out)", "v(in)", "v(light)", "v(over)", "v(vdd)", "i(vclamp)"]
+    sweeps = {}
+    for name, clamp_file in (("high", "trip_high_clamp.txt"), ("low", "trip_low.txt")):
+        with report.attempt(f"i1db_{name}_ua"):
+            data = read_wrdata(folder / f"trip_{name}.txt", "i-sweep", real=columns)
+            data["i1db"] = measure.compression_1db(data["i-sweep"], data["v(out)"])
+            report.figure(f"i1db_{name}_ua", data["i1db"] * 1e6)
+            sweeps[name] = data
+        with report.attempt(f"in_1ma_{name}_v"):
+            clamp = read_wrdata(folder / clamp_file, "i-sweep", real=columns)
+            _reaches(CLAMP_CURRENT, clamp["i-sweep"], clamp_file)
+            report.figure(f"in_1ma_{name}_v", float(np.interp(CLAMP_CURRENT, clamp["i-sweep"], clamp["v(in)"])))
+    if "high" not in sweeps:
+        return
+
+    high = sweeps["high"]
+    current = high["i-sweep"]
+    report.figure("clamp_ua", float(np.interp(high["i1db"], current, high["i(vclamp)"])) * 1e6)
+    threshold = float(np.median(high["v(vdd)"])) / 2
+    trips = {}
+    for name, column in (("trip_ua", "v(over)"), ("light_ua", "v(light)")):
+        with report.attempt(name):
+            trips[name] = measure.rising_crossing(current, high[column], threshold)
+            report.figure(name, trips[name] * 1e6)
+    if "trip_ua" in trips:
+        report.figure("trip_ratio", trips["trip_ua"] / high["i1db"])
+    if len(trips) == 2:
+        report.figure("trip_gap_ua", (trips["trip_ua"] - trips["light_ua"]) * 1e6)
+
+
+def _reaches(value, current, name):
+    if not current[0] <= value <= current[-1]:
+        raise MeasurementError(f"{name}: the sweep from {current[0]:g} A to {current[-1]:g} A does not reach {value:g} A")
+
+
+def bench_auto_burst(folder, args, report):
+    with report.attempt("automatic-mode figures"):
+        data = read_wrdata(folder / f"{args.plan}.txt", "time",
+                           real=["v(out)", "v(in)", "v(range_state)", "amp_out", "i(vdd)"])
+        vdd = float(os.environ.get("SIGNOFF_VDD", "nan")) if args.vdd is None else args.vdd
+        if not math.isfinite(vdd) or vdd <= 0:
+            raise MeasurementError("no supply voltage: set SIGNOFF_VDD or pass --vdd")
+        result = auto_burst.analyse(data["time"], data["v(out)"], data["v(in)"], data["v(range_state)"],
+                                    -data["i(vdd)"], vdd, auto_burst.schedule(auto_burst.PLANS[args.plan]))
+        for note in result.notes:
+            report.note(note)
+        report.figure("errors", result.errors)
+        report.figure("wrong_range", result.wrong_range)
+        report.figure("in_max_v", result.in_max_v)
+        report.figure("detect_ma", result.detect_ma)
+
+
 def bench_psrr(folder, args, report):
     for name in ("high", "low"):
         with report.attempt(f"supply_gain_{name}_db and psrr_{name}_db"):
@@ -335,6 +391,8 @@ BENCHES = {
     "supply": (bench_supply, "active supply current"),
     "powerdown": (bench_powerdown, "power-down supply current"),
     "burst": (bench_burst, "bit errors of a PRBS7 burst, both ranges"),
+    "trip": (bench_trip, "1 dB compression of both ranges and the detector's trip points"),
+    "auto_burst": (bench_auto_burst, "payload errors and ranges of the automatic mode"),
     "psrr": (bench_psrr, "worst supply gain and PSRR from 1 to 250 MHz, both ranges"),
     "overload": (bench_overload, "largest photocurrent within the 1.8 V devices' rating, both ranges"),
     "recovery": (bench_recovery, "output recovery after an overload pulse, both ranges"),
@@ -361,6 +419,9 @@ def build_parser():
     sub["dc"].add_argument("--design-sink", type=float, default=DESIGN_SINK, help="design sink current (A)")
     sub["burst"].add_argument("--start", type=float, default=130e-9, help="first bit (s)")
     sub["burst"].add_argument("--bit", type=float, default=2.5e-9, help="bit time (s)")
+    sub["auto_burst"].add_argument("--plan", choices=sorted(auto_burst.PLANS), required=True,
+                                   help="burst plan of the deck")
+    sub["auto_burst"].add_argument("--vdd", type=float, help="supply voltage (default $SIGNOFF_VDD)")
     sub["overload"].add_argument("--rating", type=float, default=datasheet_measure.RATING,
                                  help="highest |Vgs|, |Vgd| and |Vds| (V)")
     sub["overload"].add_argument("--design-sink", type=float, default=DESIGN_SINK,

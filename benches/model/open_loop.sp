@@ -12,6 +12,7 @@ vfeedback feedback 0 dc {in_level}
 iph cath junction dc 0
 vrange range_drive 0 {range*vdd}
 vpd pd_drive 0 0
+vdetect detect_drive 0 0
 
 .control
 set wr_singlescale
