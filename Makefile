@@ -12,7 +12,7 @@ EYE_MODELS := build/signoff/tia.sim.model/spec/model
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 
-sim:
+sim: layout logic
 	signoff sim signoff/tia.toml $(BENCH) --corner $(CORNER)
 
 test:

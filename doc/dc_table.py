@@ -23,9 +23,9 @@ NODES = ["in", "d1", "s2", "amp_out", "out"]
 MARGINS = [("m1", "M1"), ("m2", "M2"), ("follower", "follower"), ("sink", "sink")]
 
 
-def simulate(config, bench, corner, schematic):
+def simulate(config, bench, corner, schematic, options=()):
     """Run one bench at one corner through signoff; the command, run folder and conditions."""
-    command = ["signoff", "sim", config, bench, "--corner", corner] + (["--schematic"] if schematic else [])
+    command = ["signoff", "sim", config, bench, "--corner", corner, *options] + (["--schematic"] if schematic else [])
     text = " ".join(command)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=900)
     sys.stderr.write(result.stdout + result.stderr)

@@ -214,3 +214,82 @@ now takes that node's response from the open-loop block simulation, v(amp_out)
 beta(s) over the feedback current, normalised to R_eff. With it the same
 files give 477.2 MHz (-0.4 %) and bw_low 8.8 % high, and the two-pole fit of
 the loop gain is the only approximation left in the high range.
+
+Controller outputs are 0 in every DC operating point
+----------------------------------------------------
+
+The first top cell took range_sel from the controller's logic alone. In a
+plain ngspice check with the manual range pin at 1, the operating point and
+the first point of each analysis still had range_sel at 0: ngspice's d_cosim
+passes its inputs to the logic at time zero but holds its outputs at their
+initial 0 until the first transient step. Every .ac and .noise bench would
+have seen the high range whatever range_low said, and zt_step would have
+read 0 dB. In the manual mode tia_range_ctrl now takes range_low from its
+input buffer to the range_sel and range_state drivers through a pair of
+transmission gates selected by auto_range, and the logic's outputs are used
+in the automatic mode only, where every bench is a transient. With it
+``signoff sim ac tt`` reads a step of 12.21 dB through the controller.
+
+Icarus view of the controller loads only once in an ngspice run
+---------------------------------------------------------------
+
+The controller was first built for d_cosim with Icarus (iverilog). In a
+deck that runs two analyses (op then tran, or tran, reset and tran again)
+the second analysis warned "mismatched XSPICE/co-simulator input counts:
+6/0" and the logic's outputs stayed at 0, and one op-then-tran deck hung.
+Most benches run two or more analyses. ``make logic`` now builds the d_cosim
+view with Verilator through ngspice's vlnggen script, which reloads for each
+analysis; the controller's own testbench still runs in Icarus.
+
+XSPICE lowers the transient tolerance of the whole circuit
+----------------------------------------------------------
+
+With the controller's bridges in the deck, ngspice reduced trtol from 7 to 1
+for the whole circuit ("Reducing trtol to 1 for xspice 'A' devices"), and
+the manual burst bench took 3.0 min at tt instead of 2.1 min. signoff's
+spice init now sets xtrtol to 7, so every bench keeps the time-step control
+that it had before the controller joined.
+
+Input clamp leaked at the high range's linear limit
+---------------------------------------------------
+
+The clamp is one pfet_01v8 with its source on in, its gate and drain on vss
+and its well on vdd, so it conducts only once in climbs past the PMOS
+threshold. At L = 0.15 um (W = 5 um) it took 4.5 uA at ff_hot and 2.0 uA at
+ss_hot at the high range's 1 dB point, against 1 uA allowed; L = 0.25 um
+brought that to 17 and 72 nA. At W = 6 um it then held in at 2.09 V with
+1 mA at ss_cold, and W = 8 um gives 1.83 V. The hvt PMOS was tried first for
+its higher threshold, but the kit's model stopped on negative BSIM
+parameters (u0 at ff_hot, Dsub at ss_hot) at several sizes. Figures from
+plain ngspice DC sweeps of the whole circuit with tia_amp extracted, made
+while sizing the cell.
+
+Detector levels from a bias mirror alone spread too far
+-------------------------------------------------------
+
+The first replica hung a string of RL2 units from vdd on a bias_n mirror.
+bias_n tracks M2's current only within -12 to +8 % over the corners, and the
+levels sit a large share of the dark drop above it, so light moved from 12
+to 42 uA and over reached 65 uA at ss_cold_rlow. The replica is now a scaled
+copy of the second stage: a header, the string, an M2 copy at M2's current
+density and RE2 units, with the M2 copy's source held at a copy of Vgs1. The
+trip points then follow amp_out's own gain over the corners (over 34.5 to
+49.9 uA, light 16.4 to 23.6 uA on plain DC sweeps while sizing).
+
+Detector output inverters leaked when disabled
+----------------------------------------------
+
+With the outputs held at 0, the output inverters' PMOS at L = 0.15 um leaked
+48 nA each at ff_hot, 96 nA for the detector against a power-down total of
+2 uA. L = 0.2 um brings the disabled detector to 1.4 nA. An hvt PMOS or
+L = 0.35 um lowered the inverter threshold enough that a single 2.5 ns bit
+with 20 mV of overdrive was lost at ss_hot.
+
+Light sampled on the clock could miss the whole preamble
+--------------------------------------------------------
+
+The first controller sampled light at the clock edge. A 1010 preamble at
+400 Mb/s repeats at 200 MHz, so a 200 MHz clock can hit the same phase of
+every bit and never see light. Light is now latched from the fifth gated
+edge after release, and the window opens on the next edge; this costs one
+clock when light is already high as the blanking ends.

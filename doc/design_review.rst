@@ -142,3 +142,56 @@ item stands in signoff/pending.
        garbled or truncated input fails.
      - tests/test_polefit.py, tests/test_eye.py, tests/test_model.py and
        tests/test_datasheet_measure.py.
+   * - A1
+     - A window counted from power-down release does not line up with the
+       preamble. A burst just above the threshold trips only on a long run of
+       ones in the payload and changes range there, and at 200 MHz a burst
+       whose light comes 100 ns after release is never judged.
+     - blocking
+     - A light comparator at about half the threshold opens a six-clock
+       window on the first clock that sees it, however late it comes. Light
+       is latched rather than sampled, because a 1010 preamble at 400 Mb/s
+       can fall on the same phase of a 200 MHz clock every bit.
+     - auto_errors, auto_range, auto_errors_fast and auto_range_fast
+       (benches auto_burst at 100 MHz and auto_burst_fast at 200 MHz, light at
+       release and 100 ns after, 50 uA just above the threshold in the
+       200 MHz bench) at every corner; the controller's testbench (light late,
+       single light bit) through logic_failures.
+   * - A2
+     - An edge-triggered catch misses an over that is already high when
+       blanking ends, as it is for 300 uA and 1 mA, so a strong burst stays
+       in the high range.
+     - blocking
+     - The catch is a latch set whenever over is high while the window is
+       open, and it sets range_sel at once.
+     - logic_failures (over high at the end of blanking, a single 2.5 ns over
+       bit between edges); the planted fault ctrl_edge_catch makes the catch
+       a clock-edge flop and fails that row; auto_range with 300 uA and 1 mA
+       bursts at release.
+   * - A3
+     - A free-running clock and enabled comparators draw current in
+       power-down and bounce the supply during the payload, and d_cosim draws
+       no current, so no bench would show it.
+     - blocking for power-down
+     - The clock is gated from power-down release until the lock in the
+       automatic mode only, and the comparators are enabled over the same
+       span. The controller's own current comes from the flow in the next
+       step and is added to the supply and power-down figures with its
+       source named.
+     - logic_failures (gated clock stopped in the manual mode, in power-down
+       and after the lock; detect_enable timing); detector_supply
+       (auto_burst.detect_ma); supply and powerdown in the manual mode with
+       the detector and clamp present. Not yet run: the flow's power and
+       leakage figures (signoff/pending).
+   * - A4
+     - A bridge driving tia_amp's range input or range_state's 50 fF would be
+       an ideal source with an ideal delay between analog blocks, and the
+       comparators would drive an unloaded bridge.
+     - blocking
+     - tia_range_ctrl holds the bridges inside the logic. Every input passes
+       two transistor inverters before its bridge, and every output bridge
+       drives the first gate of a transistor buffer (2 um / 4 um last stage
+       on range_sel and range_state). Each comparator ends in an inverter
+       that drives one of those input buffers.
+     - cells/tia_range_ctrl.spice, read device by device; every bench
+       instantiates the top through it (benches/rig_core.inc).

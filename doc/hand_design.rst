@@ -50,28 +50,55 @@ Loop gain
 ---------
 
 Break the loop at the gate of M1 and drive it with v_in. Stage 1 gives
-v_d1 = -gm1 R_d1 v_in. M2 with series feedback has an effective
-transconductance gm2/(1 + gm2 RE2), and with the in node open at DC the
-feedback port follows s2. The DC loop gain is
+v_d1 = -gm1 R_d1 v_in, and with the in node open at DC the feedback port
+follows s2, which M2 drives as a source follower of gain F. The DC loop gain
+is
 
 .. math::
 
-   T_0 = g_{m1} R_{d1} \frac{g_{m2} R_{E2}}{1 + g_{m2} R_{E2}}, \qquad
+   T_0 = g_{m1} R_{d1} F, \qquad
+   F = \frac{(g_{m2} - g_{ds2} A_2)\, R_{E2}}{1 + (g_{m2} + g_{ds2}) R_{E2}}
+
+.. math::
+
    R_{d1} = R_{L1} \parallel r_{o1} \parallel \frac{R_{F2}}{1 + A_2}, \qquad
-   A_2 = \frac{g_{m2} R_o}{1 + g_{m2} R_{E2}}
+   A_2 = \frac{g_{m2} R_o}{1 + (g_{m2} + g_{ds2}) R_{E2}}
 
-where R_o = RL2 || RF2 is the resistance at amp_out. The two open-loop poles
-are the input node and the d1/amp_out pair, merged here by summing their time
-constants:
+where R_L1 includes its header and R_o = RL2 || RF2 || r_o2 (1 + (g_m2 +
+g_ds2) R_E2) is the resistance at amp_out. M2's output conductance cannot be
+dropped. M2 runs at a Vds near 0.75 V with g_m2/g_ds2 near 17, and amp_out
+swings against s2, so r_o2 takes about 9 % off F at tt.
+
+The two open-loop poles belong to the input node and d1. The input node sees
+R_in = R_F1 + R_E2 || 1/g_m2 and carries
 
 .. math::
 
-   p_1 = \frac{1}{2\pi (R_{F1} + R_{E2} \parallel 1/g_{m2})\, C_{in}}, \qquad
-   C_{in} = C_{pd} + C_w + C_{gs1} + C_{gd1}(1 + g_{m1} R_{d1})
+   C_{in} = C_{pd} + C_w + C_{fb} + C_{gs1} + C_{gd1}(1 + g_{m1} R_{d1})
+
+where C_fb is the feedback node's own capacitance (the end of RF1 and the
+low-range branch hanging on it). The loop bench breaks the loop between
+feedback and in, but the closed loop joins them, so C_fb loads the input
+like the photodiode does. Node d1 carries
 
 .. math::
 
-   p_2 = \frac{1}{2\pi (R_{d1} C_{d1} + R_o C_o)}
+   C_{d1} = C_{w1} + C_{db1} + C_{gd1} + C_{gs2}(1 - F) + C_{gd2}(1 + A_2)
+
+C_gd1 couples the two nodes, so their poles are not apart. They are the roots
+of 1 + b_1 s + b_2 s^2, with
+
+.. math::
+
+   b_1 = R_{in} C_{in} + R_{d1} C_{d1}, \qquad
+   b_2 = R_{in} R_{d1} \left(C'_{in} C'_{d1} + C_{gd1} (C'_{in} + C'_{d1})\right)
+
+where C'_in and C'_d1 are the parts to ground, without C_gd1. This is the
+usual pole splitting. With p_2 well above p_1, p_1 is close to
+1/(2 pi b_1), so the input pole carries the d1 time constant too, and p_2 is
+close to b_1/(2 pi b_2), above the d1 node alone. amp_out is left out of the
+pair because the loop returns from s2, and amp_out reaches it only through
+RF2 and C_gd2, whose Miller factor is already in C_d1.
 
 With T(s) = T_0/((1 + s/p_1)(1 + s/p_2)) the closed loop has the
 characteristic equation s^2 + (p_1 + p_2) s + (1 + T_0) p_1 p_2 = 0, so
@@ -84,11 +111,6 @@ characteristic equation s^2 + (p_1 + p_2) s + (1 + T_0) p_1 p_2 = 0, so
 which is the form the paper states in its Section II: raising the loop gain
 brings the two poles together, and a damping of 0.707 gives the maximally
 flat response.
-
-The sum of time constants in p_2 is a lower bound. The loop returns from
-s2, and amp_out reaches it only through RF2 and C_gd2, so the fitted p_2
-lies well above the sum and nearer the d1 node alone, 1/(2 pi R_d1 C_d1).
-The pole table below gives both.
 
 Pole placement
 --------------
@@ -142,117 +164,117 @@ corner, and the photodiode and wiring capacitance as estimates.
      - zeta fit
      - d1 alone (MHz)
    * - tt (tt, 1.8 V, 27 C)
-     - 4.72
+     - 5.91
      - 5.93
-     - 68
+     - 53
      - 50
-     - 484
-     - 832
-     - 435
-     - 538
-     - 0.63
-     - 0.82
-     - 785
-   * - ss_hot (ss, 1.71 V, 85 C, res high, cap high)
-     - 3.79
-     - 4.94
-     - 64
-     - 47
-     - 382
-     - 549
-     - 343
-     - 392
-     - 0.65
-     - 0.76
-     - 610
-   * - ss_cold (ss, 1.71 V, -40 C, res high, cap high)
-     - 3.80
-     - 4.93
-     - 68
-     - 50
-     - 406
-     - 596
-     - 364
-     - 420
-     - 0.65
-     - 0.77
-     - 655
-   * - ff_hot (ff, 1.89 V, 85 C, res low, cap low)
-     - 4.88
-     - 5.89
-     - 75
-     - 56
-     - 590
-     - 1112
-     - 509
-     - 652
-     - 0.65
-     - 0.90
-     - 971
-   * - ff_cold (ff, 1.89 V, -40 C, res low, cap low)
-     - 5.53
-     - 6.56
-     - 76
-     - 56
-     - 653
-     - 1399
+     - 888
+     - 835
      - 569
-     - 772
-     - 0.64
-     - 0.94
-     - 1105
-   * - ss_cold_rlow (ss, 1.71 V, -40 C, res low, cap low)
-     - 3.44
-     - 4.47
-     - 92
-     - 68
-     - 522
-     - 775
-     - 463
+     - 537
+     - 0.83
+     - 0.82
      - 536
-     - 0.66
+   * - ss_hot (ss, 1.71 V, 85 C, res high, cap high)
+     - 4.96
+     - 4.94
+     - 49
+     - 47
+     - 638
+     - 548
+     - 431
+     - 390
+     - 0.80
+     - 0.76
+     - 407
+   * - ss_cold (ss, 1.71 V, -40 C, res high, cap high)
+     - 4.97
+     - 4.93
+     - 52
+     - 49
+     - 669
+     - 597
+     - 455
+     - 418
      - 0.79
-     - 838
+     - 0.77
+     - 432
+   * - ff_hot (ff, 1.89 V, 85 C, res low, cap low)
+     - 5.85
+     - 5.88
+     - 59
+     - 55
+     - 1133
+     - 1119
+     - 674
+     - 651
+     - 0.88
+     - 0.90
+     - 682
+   * - ff_cold (ff, 1.89 V, -40 C, res low, cap low)
+     - 6.52
+     - 6.56
+     - 60
+     - 56
+     - 1327
+     - 1415
+     - 773
+     - 773
+     - 0.90
+     - 0.95
+     - 781
+   * - ss_cold_rlow (ss, 1.71 V, -40 C, res low, cap low)
+     - 4.51
+     - 4.47
+     - 71
+     - 67
+     - 829
+     - 778
+     - 568
+     - 534
+     - 0.79
+     - 0.79
+     - 551
    * - ff_hot_1v71_rhigh (ff, 1.71 V, 85 C, res high, cap high)
-     - 4.33
+     - 5.25
      - 5.29
-     - 59
+     - 46
      - 44
-     - 430
-     - 699
-     - 367
-     - 440
-     - 0.67
-     - 0.84
-     - 706
+     - 787
+     - 701
+     - 476
+     - 439
+     - 0.88
+     - 0.85
+     - 490
    * - ff_hot_1v71_rlow (ff, 1.71 V, 85 C, res low, cap low)
-     - 4.08
+     - 4.97
      - 5.01
-     - 79
-     - 59
-     - 553
-     - 940
-     - 472
-     - 577
-     - 0.67
+     - 62
+     - 58
+     - 980
+     - 945
+     - 602
+     - 575
      - 0.87
-     - 901
+     - 0.87
+     - 622
    * - ss_cold_1v89_rhigh (ss, 1.89 V, -40 C, res high, cap high)
-     - 5.38
+     - 6.91
      - 6.88
-     - 61
+     - 46
      - 44
-     - 437
-     - 759
-     - 411
-     - 513
-     - 0.61
-     - 0.78
-     - 707
+     - 825
+     - 762
+     - 549
+     - 511
+     - 0.79
+     - 0.79
+     - 477
 
-Hand figures use the formulas of the loop gain section with gm, gds, the gate and drain junction capacitances of M1, M2 and the follower, the headers' gds and the resistor unit from the operating_point run on the schematic at 0 uA. The photodiode's 100 fF and the wiring of 10, 30 and 40 fF on in, d1 and amp_out are hand estimates, and C_E is left out. The last column is 1/(2 pi R_d1 C_d1), the d1 node alone. The fits are of the loop bench on the extracted core.
+Hand figures use the formulas of the loop gain section with gm, gds, the gate and drain junction capacitances of M1 and M2, the headers' gds and the resistor unit from the operating_point run on the schematic at 0 uA. The photodiode's 100 fF, the wiring of 10 and 30 fF on in and d1 and the 50 fF of the feedback node are hand estimates, and C_E is left out. The last column is 1/(2 pi R_d1 C_d1), the d1 node alone. The fits are of the loop bench on the extracted core.
 
-Runs at commit 8b24b3b, through ``python3 doc/pole_table.py``:
+Runs at commit c34dd1a with uncommitted changes, through ``python3 doc/pole_table.py``:
 
 * ``signoff sim doc/hand.toml operating_point --corner tt --schematic``
 * ``signoff sim signoff/tia.toml loop --corner tt``
@@ -282,15 +304,78 @@ Runs at commit 8b24b3b, through ``python3 doc/pole_table.py``:
 * ``signoff sim doc/hand.toml loop --corner ss_cold_1v89_rhigh``
 * ``python3 -m tia.polefit build/signoff/hand.sim.loop/spec/loop/ss_cold_1v89_rhigh``
 
-Hand and fit differ by more than 30 % on: p1 at tt (+36 %), p2 at tt (-42 %), p1 at ss_hot (+36 %), p2 at ss_hot (-30 %), p1 at ss_cold (+36 %), p2 at ss_cold (-32 %), p1 at ff_hot (+34 %), p2 at ff_hot (-47 %), p1 at ff_cold (+35 %), p2 at ff_cold (-53 %), p1 at ss_cold_rlow (+36 %), p2 at ss_cold_rlow (-33 %), p1 at ff_hot_1v71_rhigh (+34 %), p2 at ff_hot_1v71_rhigh (-38 %), p1 at ff_hot_1v71_rlow (+35 %), p2 at ff_hot_1v71_rlow (-41 %), p1 at ss_cold_1v89_rhigh (+38 %), p2 at ss_cold_1v89_rhigh (-42 %).
+The hand figures once read T_0 16 to 23 % under the fit and p_1 34 to 39 %
+over it at every corner. To find why, we opened the loop at tt in a deck
+built from the loop bench. A large inductor from feedback to in keeps the
+operating point of the closed loop and opens the loop above DC. A 1 A AC
+current then goes into d1 (with in held at AC ground), into in, or into
+feedback. The table sets the resulting figures beside the hand ones.
 
-The hand T_0 reads 16 to 23 % under the fit and the hand p_1 34 to 39 %
-over it, at every corner alike. Both point to a hand R_d1 about a fifth low,
-because T_0 carries R_d1 directly and p_1 carries it through M1's Miller
-capacitance; we have not found the missing term. The hand p_2 from the sum
-of time constants reads 30 to 53 % under the fit, for the reason given under
-"Loop gain", and the d1 node alone lies within 21 % of it. The design is
-placed by the fitted figures.
+.. list-table:: Hand and open-loop figures at tt, high range
+   :header-rows: 1
+
+   * - Quantity
+     - Hand
+     - Schematic
+     - Extracted
+   * - R_d1 (ohm)
+     - 1735
+     - 1766
+     - 1744
+   * - F
+     - 0.836
+     - 0.824
+     - 0.837
+   * - T_0 = g_m1 R_d1 F
+     - 5.91
+     - 5.99
+     - 5.93
+   * - R_in (ohm)
+     - 6400
+     - 6467
+     - 6465
+   * - C_in without C_fb (fF)
+     - 403
+     - 403
+     - 425
+   * - C_fb (fF)
+     - 50
+     - 14
+     - 51
+   * - C_d1 (fF)
+     - 171
+     - 145
+     - 192
+
+Four terms were missing from the hand figures:
+
+* The unit counts of RL1, RF2 and the RF1 tail in tia/hand_poles.py were
+  two, ten and three, those of the core before re-sizing, rather than
+  three, sixteen and four. They held the hand R_d1 at 1266 ohm, 28 % under
+  the simulated 1766 ohm. tests/test_hand_poles.py now checks the counts
+  against cells/tia_amp.spice.
+* M2's r_o2 takes F from 0.915 to 0.836. With the right counts, T_0 is
+  6.43 without it and 5.91 with it. The lower F also weakens the
+  bootstrapping of C_gs2, which adds 14 fF to C_d1.
+* The pole pair through C_gd1 puts R_d1 C_d1 into the time constant of p_1.
+* C_fb, 51 fF on the extracted core, sits on in once the loop is closed.
+
+With the simulated resistances and capacitances of the extracted core, the
+pole pair gives p_1 = 49.5 MHz and p_2 = 822 MHz at tt against the fitted
+49.8 and 835 MHz (b_1 = 3.41 ns against 3.39 ns, b_2 = 0.623 ns^2 against
+0.610 ns^2), so the form holds there and what is left lies in the hand
+capacitances. The hand T_0 is within 1 % of the fit at every corner. The
+hand p_1 reads 4 to 7 % over it. The hand C_in matches the schematic's in
+node, but the extracted one carries 22 fF more, mostly because the 2.6 fF of
+wiring from in to d1 sees the Miller factor. The hand p_2 reads 8 to 16 %
+over the fit at the four corners with the capacitors high and -6 to +7 % at
+the rest. Part of that is the wiring on d1, about 47 fF on the extracted
+core against the hand 30 fF, which leaves the hand C_d1 21 fF short at tt
+and at ss_hot alike. The rest lies outside the pair. At ss_hot the same
+check with the simulated figures still reads p_2 = 590 MHz against the
+fitted 548 MHz (+8 %), where tt reads -2 %. C_E, which the hand leaves out
+and whose value moves with the capacitor corner, is the first suspect, but
+we have not traced it. The design is placed by the fitted figures.
 
 Against the aims of this re-placement, on the extracted core at every corner
 and at the kept crossing ss_cold_rlow (whole run, values below from it):

@@ -21,7 +21,7 @@ from PIL import Image, PngImagePlugin  # noqa: E402
 from results_table import ROOT, views  # noqa: E402
 
 sys.path.insert(0, str(ROOT))
-from tia import eye  # noqa: E402
+from tia import auto_burst, eye  # noqa: E402
 from tia.eye_record import PEAKS, seed_of  # noqa: E402
 from tia.measure import MeasurementError, final_mean, integrated_noise, zt_at  # noqa: E402
 from tia.model import Model  # noqa: E402
@@ -176,6 +176,25 @@ def read_wake(run):
     return curves
 
 
+# the automatic burst drawn in the timing plot: 300 uA with light at release
+BURST_PLOT = 3
+BURST_BEFORE = 10e-9
+BURST_AFTER = 40e-9
+
+
+def read_burst(run):
+    bursts = auto_burst.schedule(auto_burst.PLANS["auto_burst"])
+    burst = bursts[BURST_PLOT]
+    record = run.read("auto_burst", "tt", "auto_burst.txt", scale="time",
+                      real=["v(out)", "v(in)", "v(range_state)", "amp_out"])
+    if not record:
+        return None
+    if not run.covers("auto_burst/tt/auto_burst.txt", record["time"], burst.release - BURST_BEFORE,
+                      burst.payload + BURST_AFTER, "s"):
+        return None
+    return burst, record
+
+
 def revision():
     """Short commit of the checkout, with a note when its files differ from it."""
     def git(*args):
@@ -282,6 +301,29 @@ def plot_wake(curves, stamp, path):
     save(fig, path, stamp)
 
 
+def plot_burst(found, stamp, path):
+    burst, record = found
+    t = record["time"]
+    keep = (t >= burst.release - BURST_BEFORE) & (t <= burst.payload + BURST_AFTER)
+    x = (t[keep] - burst.release) * 1e9
+    fig, panels = plt.subplots(4, 1, sharex=True, figsize=(SIZE[0], 7.0), dpi=DPI)
+    fig.subplots_adjust(left=0.11, right=0.97, top=0.94, bottom=0.1, hspace=0.12)
+    panels[0].set_title(f"Automatic range decision at tt, {burst.peak * 1e6:g} uA burst with light at "
+                        f"release, 100 MHz clock", fontsize=11)
+    traces = [("v(in)", "in (V)", 1.0), ("amp_out", "amp_out (V)", 1.0),
+              ("v(range_state)", "range_state (V)", 1.0), ("v(out)", "out (mV)", 1e3)]
+    for axes, (column, label, scale) in zip(panels, traces):
+        axes.plot(x, record[column][keep] * scale, color="black", linewidth=0.8)
+        axes.set_ylabel(label, fontsize=9)
+        axes.grid(True, color="0.85", linewidth=0.6)
+        axes.axvline((burst.payload - burst.release) * 1e9, color="tab:green", linestyle="--", linewidth=1.0)
+    panels[0].text((burst.payload - burst.release) * 1e9, 0.95, " payload", transform=panels[0].get_xaxis_transform(),
+                   fontsize=8, color="tab:green", va="top")
+    panels[-1].set_xlabel("time after power-down release (ns)")
+    fig.text(0.01, 0.012, "\n".join(textwrap.wrap(stamp, 150)), fontsize=6.5, color="0.35")
+    save(fig, path, stamp)
+
+
 def plot_eye(samples, samples_per_bit, title, stamp, path, offset=0):
     """Eye of an output record folded on two unit intervals, as a trace density.
 
@@ -352,7 +394,8 @@ def main(argv=None):
     stamp = f"doc/plots.py at commit {revision()}, from {args.run}, with {view}"
 
     run = Run(args.dir)
-    data = {"zt": read_zt(run), "noise": read_noise(run), "s22": read_s22(run), "wake": read_wake(run)}
+    data = {"zt": read_zt(run), "noise": read_noise(run), "s22": read_s22(run), "wake": read_wake(run),
+            "burst": read_burst(run)}
     if run.problems:
         print(f"{args.dir}: no plots written, because", file=sys.stderr)
         for problem in run.problems:
@@ -364,6 +407,7 @@ def main(argv=None):
     plot_noise(data["noise"], stamp, args.out / "noise.png")
     plot_s22(data["s22"], stamp, args.out / "s22.png")
     plot_wake(data["wake"], stamp, args.out / "wake.png")
+    plot_burst(data["burst"], stamp, args.out / "burst.png")
     if args.eye:
         draw_model_eye(args.eye, f"doc/plots.py at commit {revision()}, from {args.eye_run}, "
                                  f"{args.eye.parent.name}", args.out / "eye.png")

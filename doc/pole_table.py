@@ -10,7 +10,7 @@ from pathlib import Path
 from dc_table import CORNERS, ROOT, commit, operating_points, simulate
 
 sys.path.insert(0, str(ROOT))
-from tia.hand_poles import PHOTODIODE, WIRING, hand_poles, inputs_from_point  # noqa: E402
+from tia.hand_poles import FEEDBACK_NODE, PHOTODIODE, WIRING, hand_poles, inputs_from_point  # noqa: E402
 
 # the corners of signoff/tia.toml; doc/hand.toml adds the other crossings to it
 SIGNOFF_CORNERS = CORNERS[:6]
@@ -71,11 +71,11 @@ def main():
     print("\n".join(lines))
     print()
     print(f"Hand figures use the formulas of the loop gain section with gm, gds, the gate and drain "
-          f"junction capacitances of M1, M2 and the follower, the headers' gds and the resistor unit "
-          f"from the operating_point run on the schematic at 0 uA. The photodiode's "
-          f"{PHOTODIODE * 1e15:.0f} fF and the wiring of {WIRING['in'] * 1e15:.0f}, "
-          f"{WIRING['d1'] * 1e15:.0f} and {WIRING['amp_out'] * 1e15:.0f} fF on in, d1 and amp_out are "
-          f"hand estimates, and C_E is left out. The last column is 1/(2 pi R_d1 C_d1), the d1 node alone. "
+          f"junction capacitances of M1 and M2, the headers' gds and the resistor unit from the "
+          f"operating_point run on the schematic at 0 uA. The photodiode's {PHOTODIODE * 1e15:.0f} fF, "
+          f"the wiring of {WIRING['in'] * 1e15:.0f} and {WIRING['d1'] * 1e15:.0f} fF on in and d1 and "
+          f"the {FEEDBACK_NODE * 1e15:.0f} fF of the feedback node are hand estimates, and C_E is left out. "
+          f"The last column is 1/(2 pi R_d1 C_d1), the d1 node alone. "
           f"The fits are of the loop bench on the extracted core.")
     print()
     print(f"Runs at commit {revision}, through ``python3 doc/pole_table.py``:")

@@ -42,8 +42,8 @@ def test_known_answer():
     w1, w2 = 2 * math.pi * hand.p1, 2 * math.pi * hand.p2
     assert w1 + w2 == pytest.approx(b1 / b2)
     assert w1 * w2 == pytest.approx(1 / b2)
-    assert hand.p1 == pytest.approx(112.29e6, rel=1e-4)
-    assert hand.p2 == pytest.approx(4.2719e9, rel=1e-4)
+    assert hand.p1 == pytest.approx(111.86e6, rel=1e-4)
+    assert hand.p2 == pytest.approx(4.2724e9, rel=1e-4)
     assert hand.p2_d1 == pytest.approx(1 / (2 * math.pi * 60e-12))
     assert hand.fn == pytest.approx(math.sqrt(3.7 * hand.p1 * hand.p2))
     assert hand.zeta == pytest.approx((hand.p1 + hand.p2) / (2 * math.sqrt(3.7 * hand.p1 * hand.p2)))

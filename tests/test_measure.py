@@ -3,8 +3,8 @@ import pytest
 
 from support import log_sweep
 from tia.measure import (
-    MeasurementError, NotSettled, bandwidth_3db, final_mean, integrated_noise,
-    overshoot_pct, s22_db, settling_time, zt_at)
+    MeasurementError, NotSettled, bandwidth_3db, compression_1db, final_mean, integrated_noise,
+    overshoot_pct, rising_crossing, s22_db, settling_time, zt_at)
 
 
 def one_pole(freq, gain, corner):
@@ -268,3 +268,71 @@ def test_time_may_repeat():
     assert final_mean(t, v) == 1.0
     with pytest.raises(MeasurementError, match="backwards"):
         final_mean(t[::-1], v)
+
+
+# DC transfer
+
+def soft_limit(current, gain, knee):
+    """A transfer whose 1 dB point lies at knee sqrt(10^0.1 - 1)."""
+    return 0.58 + gain * current / np.sqrt(1 + (current / knee) ** 2)
+
+
+@pytest.mark.parametrize("knee", [100e-6, 200e-6])
+def test_compression_known_answer(knee):
+    current = np.arange(0, 600e-6, 0.5e-6)
+    expected = knee * np.sqrt(10 ** 0.1 - 1)
+    assert compression_1db(current, soft_limit(current, 2000, knee)) == pytest.approx(expected, rel=2e-3)
+
+
+def test_compression_falling_transfer():
+    current = np.arange(0, 300e-6, 0.5e-6)
+    out = 1.2 - (soft_limit(current, 2000, 100e-6) - 0.58)
+    assert compression_1db(current, out) == pytest.approx(100e-6 * np.sqrt(10 ** 0.1 - 1), rel=2e-3)
+
+
+def test_compression_never_reached():
+    current = np.arange(0, 50e-6, 0.5e-6)
+    with pytest.raises(MeasurementError, match="not 1 dB compressed"):
+        compression_1db(current, soft_limit(current, 2000, 100e-6))
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda i, v: (i + 1e-6, v), "not at zero"),
+    (lambda i, v: (i[::-1], v), "not at zero"),
+    (lambda i, v: (np.concatenate((i[:5], i[4:])), np.concatenate((v[:5], v[4:]))), "strictly increase"),
+    (lambda i, v: (i, v[:-1]), "points"),
+    (lambda i, v: (i, np.where(i > 20e-6, np.nan, v)), "NaN"),
+    (lambda i, v: (i, np.full(len(i), 0.58)), "does not move"),
+])
+def test_compression_garbled(change, message):
+    current = np.arange(0, 300e-6, 0.5e-6)
+    with pytest.raises(MeasurementError, match=message):
+        compression_1db(*change(current, soft_limit(current, 2000, 100e-6)))
+
+
+def ramp_output(current, at, width=1e-6, high=1.8):
+    return high * np.clip((current - at + width / 2) / width, 0, 1)
+
+
+@pytest.mark.parametrize("at", [20e-6, 40e-6])
+def test_rising_crossing_known_answer(at):
+    current = np.arange(0, 300e-6, 0.5e-6)
+    assert rising_crossing(current, ramp_output(current, at), 0.9) == pytest.approx(at, abs=1e-12)
+
+
+def test_rising_crossing_threshold_matters():
+    current = np.arange(0, 300e-6, 0.5e-6)
+    output = 1.8 * np.clip(current / 100e-6, 0, 1)
+    assert rising_crossing(current, output, 0.9) == pytest.approx(50e-6)
+    assert rising_crossing(current, output, 0.45) == pytest.approx(25e-6)
+
+
+@pytest.mark.parametrize("output, message", [
+    (lambda i: np.full(len(i), 1.8), "already high"),
+    (lambda i: np.zeros(len(i)), "never rises"),
+    (lambda i: ramp_output(i, 40e-6) - ramp_output(i, 60e-6) + ramp_output(i, 80e-6), "3 times"),
+])
+def test_rising_crossing_refused(output, message):
+    current = np.arange(0, 300e-6, 0.5e-6)
+    with pytest.raises(MeasurementError, match=message):
+        rising_crossing(current, output(current), 0.9)

@@ -6,13 +6,14 @@ import pytest
 from PIL import Image
 
 from support import ROOT, log_sweep, write_wrdata
+from test_auto_burst import record as auto_burst_record
 
 sys.path.append(str(ROOT / "doc"))
 import plots  # noqa: E402
 from tia.measure import MeasurementError  # noqa: E402
 
 RUN = "signoff run signoff/tia.toml, synthetic"
-PLOTS = ["zt.png", "noise.png", "s22.png", "wake.png"]
+PLOTS = ["zt.png", "noise.png", "s22.png", "wake.png", "burst.png"]
 
 
 def response(freq, dc, pole):
@@ -54,6 +55,12 @@ def make_run(root):
         (wake / "post.log.cmd").write_text(
             "cd /project && bash -e -o pipefail -c 'python3 -m tia.post wake --release 20e-9'\n")
 
+    burst = spec / "auto_burst" / "tt"
+    burst.mkdir(parents=True)
+    t, out, v_in, state, i_vdd, _ = auto_burst_record("auto_burst", step=500e-12)
+    write_wrdata(burst / "auto_burst.txt", ("time", t),
+                 {"v(out)": out, "v(in)": v_in, "v(range_state)": state, "amp_out": out + 0.7, "i(vdd)": i_vdd})
+
     netlists = root / "netlists"
     netlists.mkdir()
     (netlists / "tia_amp.spice").write_text("* tia_amp, extracted\n")
@@ -73,7 +80,7 @@ def test_run_gives_the_plots(tmp_path):
         path = tmp_path / "doc" / name
         assert path.stat().st_size < 100_000
         image = Image.open(path)
-        assert image.size == (800, 500)
+        assert image.size == ((800, 700) if name == "burst.png" else (800, 500))
         stamp = image.info["Comment"]
         assert stamp.startswith("doc/plots.py at commit ")
         assert RUN in stamp

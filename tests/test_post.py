@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from support import CASES, figures, log_sweep, run_post, write_wrdata
+from test_auto_burst import record as auto_burst_record
 from test_burst import received
 from test_loop import ideal_phase_margin
 from test_noise_shares import write_noise_shares
@@ -122,6 +123,18 @@ def write_powerdown(folder):
     return {"idd_ua": 1.2}
 
 
+def write_auto_supply(folder):
+    write_supply(folder, -6.8e-3, "auto_waiting.txt")
+    write_supply(folder, -0.3e-6, "auto_asleep.txt")
+    return {"auto_idd_ma": 6.8, "auto_pd_ua": 0.3}
+
+
+def write_detector_off(folder):
+    t = np.linspace(0, 100e-9, 50)
+    write_wrdata(folder / "detector_off.txt", ("time", t), {"i(vdetect)": np.full(len(t), -1.4e-9)})
+    return {"detector_off_na": 1.4}
+
+
 def write_burst(folder):
     bits = prbs7()
     for name, offset in (("high", 0.0), ("low", 0.3)):
@@ -173,6 +186,35 @@ def write_recovery(folder):
     return expected
 
 
+def write_trip(folder):
+    # out compresses as i / sqrt(1 + (i / knee)^2), so 1 dB lies at knee sqrt(10^0.1 - 1)
+    factor = np.sqrt(10 ** 0.1 - 1)
+    sweeps = {"trip_high.txt": (300e-6, 0.5e-6, 200e-6, 1200),
+              "trip_high_clamp.txt": (1e-3, 20e-6, 200e-6, 1200),
+              "trip_low.txt": (1e-3, 2e-6, 800e-6, 800)}
+    for name, (stop, step, knee, slope) in sweeps.items():
+        current = np.arange(0, stop + step / 2, step)
+        columns = {
+            "v(out)": 0.58 + 2000 * current / np.sqrt(1 + (current / knee) ** 2),
+            "v(in)": 0.57 + slope * current,
+            "v(light)": 1.8 * np.clip((current - 19.5e-6) / 1e-6, 0, 1),
+            "v(over)": 1.8 * np.clip((current - 39.5e-6) / 1e-6, 0, 1),
+            "v(vdd)": np.full(len(current), 1.8),
+            "i(vclamp)": 1e-3 * current}
+        write_wrdata(folder / name, ("i-sweep", current), columns)
+    high = 200e-6 * factor
+    return {"i1db_high_ua": high * 1e6, "in_1ma_high_v": 0.57 + 1.2, "i1db_low_ua": 800 * factor,
+            "in_1ma_low_v": 0.57 + 0.8, "clamp_ua": high * 1e3, "trip_ua": 40, "light_ua": 20,
+            "trip_ratio": 40e-6 / high, "trip_gap_ua": 20}
+
+
+def write_auto_burst(folder):
+    t, out, v_in, state, i_vdd, _ = auto_burst_record("auto_burst_fast")
+    write_wrdata(folder / "auto_burst_fast.txt", ("time", t),
+                 {"v(out)": out, "v(in)": v_in, "v(range_state)": state, "amp_out": out + 0.7, "i(vdd)": i_vdd})
+    return {"errors": 0, "wrong_range": 0, "in_max_v": 1.6, "detect_ma": 0.2}
+
+
 # bench: writer, options, and the figures each file feeds
 BENCHES = {
     "ac": (write_ac, [], {
@@ -197,6 +239,15 @@ BENCHES = {
     "supply": (write_supply, [], {"supply.txt": ["idd_ma"]}),
     "powerdown": (write_powerdown, [], {"powerdown.txt": ["idd_ua"]}),
     "burst": (write_burst, [], {"burst_high.txt": ["errors"], "burst_low.txt": ["errors"]}),
+    "auto_supply": (write_auto_supply, [], {
+        "auto_waiting.txt": ["auto_idd_ma"], "auto_asleep.txt": ["auto_pd_ua"]}),
+    "detector_off": (write_detector_off, [], {"detector_off.txt": ["detector_off_na"]}),
+    "trip": (write_trip, [], {
+        "trip_high.txt": ["i1db_high_ua", "clamp_ua", "trip_ua", "light_ua", "trip_ratio", "trip_gap_ua"],
+        "trip_high_clamp.txt": ["in_1ma_high_v"],
+        "trip_low.txt": ["i1db_low_ua", "in_1ma_low_v"]}),
+    "auto_burst": (write_auto_burst, ["--plan", "auto_burst_fast", "--vdd", "1.8"], {
+        "auto_burst_fast.txt": ["errors", "wrong_range", "in_max_v", "detect_ma"]}),
     "psrr": (write_psrr, [], {
         "psrr_supply_high.txt": ["supply_gain_high_db", "psrr_high_db"],
         "psrr_signal_high.txt": ["supply_gain_high_db", "psrr_high_db"],
@@ -208,7 +259,8 @@ BENCHES = {
         "recovery_high.txt": ["recovery_high_ns"], "recovery_low.txt": ["recovery_low_ns"]}),
 }
 
-TOLERANCE = {"bw_high_mhz": 0.01, "bw_low_mhz": 0.01, "pm_high_deg": 0.003, "pm_low_deg": 0.003}
+TOLERANCE = {"i1db_high_ua": 2e-3, "i1db_low_ua": 2e-3, "clamp_ua": 2e-3, "trip_ratio": 2e-3,
+             "bw_high_mhz": 0.01, "bw_low_mhz": 0.01, "pm_high_deg": 0.003, "pm_low_deg": 0.003}
 
 
 @pytest.mark.parametrize("bench", BENCHES)
@@ -358,6 +410,13 @@ def test_supply_delivering_current(tmp_path, bench):
     assert result.returncode != 0 and result.stdout == ""
 
 
+def test_detector_delivering_current(tmp_path):
+    t = np.linspace(0, 100e-9, 50)
+    write_wrdata(tmp_path / "detector_off.txt", ("time", t), {"i(vdetect)": np.full(len(t), 1e-9)})
+    result = run_post("detector_off", "--dir", tmp_path)
+    assert result.returncode != 0 and result.stdout == "" and "into the supply" in result.stderr
+
+
 def test_burst_counts_both_runs(tmp_path):
     bits = prbs7()
     flipped = list(bits)
@@ -385,6 +444,36 @@ def test_burst_options(tmp_path):
     assert figures(result.stdout) == {"errors": 0}
     result = run_post("burst", "--dir", tmp_path, "--bit", "2.4e-9")
     assert figures(result.stdout)["errors"] > 10
+
+
+def test_auto_burst_needs_the_supply(tmp_path):
+    write_auto_burst(tmp_path)
+    result = run_post("auto_burst", "--dir", tmp_path, "--plan", "auto_burst_fast")
+    assert result.returncode != 0 and "SIGNOFF_VDD" in result.stderr
+    result = run_post("auto_burst", "--dir", tmp_path, "--plan", "auto_burst_fast", env={"SIGNOFF_VDD": "1.8"})
+    assert result.returncode == 0 and figures(result.stdout)["errors"] == 0
+
+
+def test_auto_burst_plan_must_match(tmp_path):
+    write_auto_burst(tmp_path)
+    (tmp_path / "auto_burst_fast.txt").rename(tmp_path / "auto_burst.txt")
+    result = run_post("auto_burst", "--dir", tmp_path, "--plan", "auto_burst", "--vdd", "1.8")
+    assert result.returncode != 0 and figures(result.stdout) == {}
+
+
+def test_trip_comparator_never_trips(tmp_path):
+    write_trip(tmp_path)
+    path = tmp_path / "trip_high.txt"
+    lines = path.read_text().split("\n")
+    header = lines[0].split()
+    column = header.index("v(over)")
+    rows = [" " + "  ".join(value if k != column else "0" for k, value in enumerate(line.split()))
+            for line in lines[1:] if line.strip()]
+    path.write_text("\n".join([lines[0]] + rows) + "\n")
+    result = run_post("trip", "--dir", tmp_path)
+    assert result.returncode != 0 and "never rises" in result.stderr
+    printed = figures(result.stdout)
+    assert "trip_ua" not in printed and "trip_ratio" not in printed and printed["light_ua"] == pytest.approx(20)
 
 
 def test_overload_names_the_limiting_device(tmp_path):

@@ -377,9 +377,9 @@ def compression_1db(current, out, fit_points=5):
     current, out = _dc_sweep(current, out, "out")
     if len(current) <= fit_points:
         raise MeasurementError(f"the sweep needs more than {fit_points} points")
-    gain = np.polyfit(current[:fit_points], out[:fit_points], 1)[0]
-    if gain == 0:
+    if np.ptp(out[:fit_points]) == 0:
         raise MeasurementError("out does not move with the photocurrent")
+    gain = np.polyfit(current[:fit_points], out[:fit_points], 1)[0]
     ratio = (out[1:] - out[0]) / (gain * current[1:])
     limit = 10.0 ** (-1.0 / 20.0)
     below = np.nonzero(ratio < limit)[0]

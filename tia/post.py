@@ -242,6 +242,22 @@ def bench_powerdown(folder, args, report):
         report.figure("idd_ua", supply_current(folder, "powerdown.txt") * 1e6)
 
 
+def bench_auto_supply(folder, args, report):
+    with report.attempt("auto_idd_ma"):
+        report.figure("auto_idd_ma", supply_current(folder, "auto_waiting.txt") * 1e3)
+    with report.attempt("auto_pd_ua"):
+        report.figure("auto_pd_ua", supply_current(folder, "auto_asleep.txt") * 1e6)
+
+
+def bench_detector_off(folder, args, report):
+    with report.attempt("detector_off_na"):
+        data = read_wrdata(folder / "detector_off.txt", "time", real=["i(vdetect)"])
+        level = measure.final_mean(data["time"], data["i(vdetect)"])
+        if level > 0:
+            raise MeasurementError(f"detector_off.txt: i(vdetect) settles at +{level:.3g} A, into the supply")
+        report.figure("detector_off_na", -level * 1e9)
+
+
 def bench_burst(folder, args, report):
     bits = prbs7()
     total = 0
@@ -393,6 +409,8 @@ BENCHES = {
     "burst": (bench_burst, "bit errors of a PRBS7 burst, both ranges"),
     "trip": (bench_trip, "1 dB compression of both ranges and the detector's trip points"),
     "auto_burst": (bench_auto_burst, "payload errors and ranges of the automatic mode"),
+    "auto_supply": (bench_auto_supply, "supply current of the automatic mode, waiting and in power-down"),
+    "detector_off": (bench_detector_off, "supply current of the disabled range detector"),
     "psrr": (bench_psrr, "worst supply gain and PSRR from 1 to 250 MHz, both ranges"),
     "overload": (bench_overload, "largest photocurrent within the 1.8 V devices' rating, both ranges"),
     "recovery": (bench_recovery, "output recovery after an overload pulse, both ranges"),

@@ -11,10 +11,20 @@ local shunt (RF2) and series (RE2) feedback, and a global shunt-series loop
 with a 25 ohm series resistor drives the pin, and a beta-multiplier bias with
 start-up feeds a sink that tracks the second stage's current.
 
+In the automatic mode (auto_range at 1) the IP picks the range itself from
+each burst's preamble. It wakes in the high range, and two comparators on
+amp_out (tia_range_detect) tell a small controller (logic/tia_range_ctrl.sv)
+when light has arrived and when the burst is strong enough to need the low
+range. The controller decides within six clocks of light, holds the range
+until the next power-down and then stops its clock and the comparators. An
+input clamp (tia_clamp) keeps the input under 1.95 V while a strong burst
+still meets the high range. With auto_range at 0 the IP works exactly as the
+manual part, and every row of the specification is measured in that mode.
+
 ## Block diagram
 
 ```
-                 vdd                                 range_low   power_down
+                 vdd                                 range_sel   power_down
                   |                                      |           |
    photodiode     |  tia_amp                             |           |
    (bench)     +--+--------------------------------------+--------+  |
@@ -25,19 +35,29 @@ start-up feeds a sink that tracks the second stage's current.
           |    |            |   s2 --- RE2 || CE --- vss       |   |  |
           |    |            |   |                              |   |  |
           +----+- feedback -+- RF1 (|| branch, tia_range_switch)   |  |
-               +---------------------------------------------------+  |
-                                                                 |     |
+          |    +---------------------------------------------------+  |
+     tia_clamp                                                   |     |
                         tia_buffer                               |     |
                         follower -- 25 ohm -- out -- 50 ohm || 200 fF -- vterm
                         sink (x10) <--- bias_n --- tia_bias <---------+
+                                          |
+   amp_out --> tia_range_detect <---------+
+               light, over |  ^ detect_enable
+                           v  |
+   clk, auto_range,  --> tia_range_ctrl --> range_sel (to tia_amp)
+   range_low,            (logic through d_cosim,
+   power_down             CMOS buffers at its edge) --> range_state
 ```
 
 | port | direction | function |
 |---|---|---|
 | in | input | photodiode anode, through the bond wire; photocurrent flows into the IP |
 | out | output | 50 ohm pin, DC-coupled to a termination at vterm (0.570 V in the benches) |
-| range_low | input, 1.8 V CMOS | 1 selects the low range (12 dB less transimpedance) |
-| power_down | input, 1.8 V CMOS | 1 removes the supply current; 0 wakes the IP |
+| range_low | input, 1.8 V CMOS | 1 selects the low range (12 dB less transimpedance) in the manual mode |
+| power_down | input, 1.8 V CMOS | 1 removes the supply current and clears the automatic decision; 0 wakes the IP |
+| auto_range | input, 1.8 V CMOS | 1 selects the automatic range decision, 0 the manual mode; change it only while power_down is 1 |
+| clk | input, 1.8 V CMOS | controller clock, 100 to 200 MHz, needed in the automatic mode only |
+| range_state | output, 1.8 V CMOS | the range in use, 1 for the low range; up to 50 fF of load |
 | vdd, vss | supply | 1.71 to 1.89 V; vss ties the substrate |
 
 ## Results
@@ -170,9 +190,10 @@ to s2 instead of feedback, and LVS catches it.
 
 ## Set up and run
 
-The machine needs ngspice, Magic, KLayout's Python module (klayout), the
-SKY130 kit under $PDK_ROOT and `signoff`, the project's sign-off command
-(installed with the machine). `make check` builds the layout first. Only a last
+The machine needs ngspice, Magic, KLayout's Python module (klayout), Icarus
+Verilog, Verilator with g++, the SKY130 kit under $PDK_ROOT and `signoff`,
+the project's sign-off command (installed with the machine). `make check`
+builds the layout and the controller's d_cosim view first. Only a last
 line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN`
 means that everything that failed stands in signoff/pending.
 
@@ -185,6 +206,18 @@ make check
 `make check` runs the measurement tests and then `signoff run` on each
 configuration in signoff/, and prints signoff/pending. While designing,
 `make sim BENCH=ac CORNER=tt` runs one bench at one corner.
+
+`make logic` builds the controller's d_cosim view,
+build/logic/tia_range_ctrl.so, with Verilator through ngspice's vlnggen
+script, and every transistor bench loads it (benches/rig_core.inc). The
+Icarus view of d_cosim loads only once in an ngspice run, and most benches
+run several analyses. `make logic-test` compiles and runs the controller's
+own testbench (logic/tia_range_ctrl_tb.sv) in Icarus and prints its
+`failures` line; it is the `logic` bench of signoff/tia.toml. Because
+d_cosim holds its outputs at 0 in every DC operating point, the manual mode
+takes range_low to the range driver through transmission gates in
+tia_range_ctrl, so the .ac and .noise benches see the range that the pin
+asks for.
 
 The model bench (`model` in signoff/tia.toml, `python3 -m tia.model_bench`)
 runs at every corner in `make check`. It simulates the blocks that the
