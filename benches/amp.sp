@@ -7,7 +7,9 @@ vdd vdd 0 {vdd}
 vcath cath 0 {vdd}
 vterm vterm 0 {vterm}
 
-* the core with its global loop closed, loaded as in the top cell
+* the core with its global loop closed, loaded by the follower and bias as in
+* the top cell; the clamp and the detector's gates, a few fF, move nothing at
+* 10 MHz and are left out
 xpd in cath junction photodiode
 xamp in in amp_out range_low power_down vdd 0 tia_amp
 xbuf amp_out out bias_n power_down vdd 0 tia_buffer

@@ -16,11 +16,6 @@ adac [range_sel_d range_state_d detect_enable_d] [range_sel_pre range_state_pre 
 * input buffers, two minimum inverters each
 * The pins come through 500 ohm and the comparators end in an inverter, so
 * each sees one small gate as its load.
-xclk_a clk_n clk vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xclk_b clk_n clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xclk_c clk_buf clk_n vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xclk_d clk_buf clk_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
-
 xpd_a power_down_n power_down vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 xpd_b power_down_n power_down vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
 xpd_c power_down_buf power_down_n vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
@@ -30,6 +25,20 @@ xauto_a auto_range_n auto_range vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf
 xauto_b auto_range_n auto_range vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
 xauto_c auto_range_buf auto_range_n vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 xauto_d auto_range_buf auto_range_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
+
+* clock receiver, a NAND3 of clk, not power_down and auto_range
+* The logic's clock gate stops only its own flops. Gating here too keeps the
+* receiver's nodes still in power-down and in the manual mode, where a clock
+* left running at the pin drew 1.1 uA at tt and 2.2 uA at ff_hot.
+* Three in series, so the NMOS are wider.
+xclk_a clk_n clk clk_mid1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclk_b clk_mid1 power_down_n clk_mid2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclk_c clk_mid2 auto_range_buf vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclk_d clk_n clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xclk_e clk_n power_down_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xclk_f clk_n auto_range_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xclk_g clk_buf clk_n vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xclk_h clk_buf clk_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
 
 xlow_a range_low_n range_low vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 xlow_b range_low_n range_low vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18

@@ -293,3 +293,14 @@ The first controller sampled light at the clock edge. A 1010 preamble at
 every bit and never see light. Light is now latched from the fifth gated
 edge after release, and the window opens on the next edge; this costs one
 clock when light is already high as the blanking ends.
+
+Clock receiver ran in power-down
+--------------------------------
+
+The controller's clock gate stops only the logic's own flops, and the first
+cut received clk through two plain inverters. With the clock left running at
+the pin in power-down, the IP drew 1.11 uA at tt and 2.18 uA at ff_hot
+(``signoff sim doc/datasheet.toml auto_supply``), against 0.78 uA at ff_hot
+with the clock still. The receiver's first stage is now a NAND3 of clk, the
+inverted power_down and auto_range, so it is still in power-down and in the
+manual mode, and the same bench reads 0.010 uA at tt and 0.78 uA at ff_hot.

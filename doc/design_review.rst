@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan was reviewed against the specification before design work, by
-working concrete cases through it at the worst corners. The findings, the
+working concrete cases through it at the worst corners, and its automatic
+range decision was reviewed the same way before that mode was designed
+(findings A1 to A4). The findings, the
 fixes taken and the test or run that covers each are below. Severity is
 "blocking" where a binding row would fail and "minor" where a row still
 holds. "Not yet run" means the covering test is still to be built and the
@@ -174,14 +176,15 @@ item stands in signoff/pending.
        no current, so no bench would show it.
      - blocking for power-down
      - The clock is gated from power-down release until the lock in the
-       automatic mode only, and the comparators are enabled over the same
-       span. The controller's own current comes from the flow in the next
-       step and is added to the supply and power-down figures with its
-       source named.
+       automatic mode only, inside the logic and again at its transistor
+       receiver, and the comparators are enabled over the same span. The
+       controller's own current comes from the flow in the next step and is
+       added to the supply and power-down figures with its source named.
      - logic_failures (gated clock stopped in the manual mode, in power-down
        and after the lock; detect_enable timing); detector_supply
        (auto_burst.detect_ma); supply and powerdown in the manual mode with
-       the detector and clamp present. Not yet run: the flow's power and
+       the detector and clamp present; the datasheet's auto_supply bench in
+       power-down with the clock running. Not yet run: the flow's power and
        leakage figures (signoff/pending).
    * - A4
      - A bridge driving tia_amp's range input or range_state's 50 fF would be

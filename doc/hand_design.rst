@@ -894,3 +894,56 @@ bench of the whole run on the extracted core. The load current is
 The share stays above the 50 % row everywhere, but under the plan's 60 %
 at ss_cold and ss_cold_rlow (design notes, "Follower share thin at the slow
 crossings").
+
+Range threshold
+---------------
+
+The automatic mode compares amp_out with two levels above its dark level.
+With no light, M2 carries I2 = Vgs1/RE2 and amp_out sits D = I2 RL2 below
+its header. RE2 is two thirds of a resistor unit and RL2 half a unit, so
+D = 0.75 Vgs1 (0.43 V at tt), whatever the unit's value.
+
+The detector builds the same drop in a replica. A copy of M2 at M2's current
+density has its source held at a copy of Vgs1 and twelve RE2-kind units
+below it, so it carries I_r = Vgs1/(12 R_u), and it hangs a string of
+RL2-kind units from a copy of the header at the header's current density.
+Nine units of the string then drop 9 I_r R_u = 0.75 Vgs1 = D, so the ninth
+unit from the top sits at amp_out's dark level at every corner. A tap n
+units above that point stands n Vgs1/12 above the dark level. The over level
+is tapped at n = 4 and the light level at n = 1.75 (the last step is a
+quarter unit, four units in parallel).
+
+In the high range amp_out rises by G per amp of photocurrent (4.74 mV/uA at
+tt), so each comparator trips at
+
+.. math::
+
+   I_{trip} = \frac{n}{12} \frac{V_{gs1}}{G}
+
+which gives 40 uA for over and 18 uA for light at tt. Vgs1 follows the
+process and the temperature, and G follows the resistor spread and the loop
+gain, so the trip points move with Vgs1/G. The 1 dB compression current of
+the high range scales with D/G = 0.75 Vgs1/G, so the ratio of the over trip
+point to it stays near (4/12)/0.75 times the share of D that the high range
+uses linearly, between 0.32 and 0.42 over the corners.
+
+The table sets the formula, with Vgs1 and G read from the same DC sweep at
+each corner (the input level and amp_out's slope with no light), beside the
+trip points of that sweep.
+
+THRESHOLD_TABLE
+
+At tt the hand figures lie within 0.2 uA of the over point and 1.3 uA of the
+light point. Over the corners the hand over point reads from 14 % high
+(ss_cold_rlow) to 6 % low (ff_hot), and the light point from 14 % high to
+18 % low at the same two corners, so a term that follows the corner is
+missing from the formula. We have not traced it. Two candidates are known
+by construction. The comparators are not balanced: each second stage sinks
+1.5 times the current its PMOS carries at balance, which speeds a 20 mV
+decision but makes the first stage trip about 9 mV below balance, and that
+offset, about 2 uA at the input at tt, moves with the devices' corner. And
+the replica's Vgs1 copy runs one M1 finger at about 9 uA rather than at M1's
+own current, so its Vgs follows Vgs1 only as far as the two densities allow.
+Every trip point stays inside its window at every corner and in every
+mismatch sample, the light point's lowest sample being the nearest to its
+limit (datasheet, "Automatic range decision").
