@@ -2,9 +2,9 @@ Design review
 =============
 
 The plan was reviewed against the specification before design work, by
-working concrete cases through it at the worst corners, and its automatic
-range decision was reviewed the same way before that mode was designed
-(findings A1 to A4). The findings, the
+working concrete cases through it at the worst corners. Its automatic range
+decision was read against the specification and the built circuit by one
+reader before that mode was designed (findings A1 to A4). The findings, the
 fixes taken and the test or run that covers each are below. Severity is
 "blocking" where a binding row would fail and "minor" where a row still
 holds. "Not yet run" means the covering test is still to be built and the

@@ -931,7 +931,67 @@ The table sets the formula, with Vgs1 and G read from the same DC sweep at
 each corner (the input level and amp_out's slope with no light), beside the
 trip points of that sweep.
 
-THRESHOLD_TABLE
+.. list-table:: Trip points by hand and from the trip bench, high range
+   :header-rows: 1
+
+   * - Corner
+     - Vgs1 (V)
+     - amp_out gain (mV/uA)
+     - over hand (uA)
+     - over sim (uA)
+     - light hand (uA)
+     - light sim (uA)
+   * - tt (tt, 1.8 V, 27 C)
+     - 0.572
+     - 4.66
+     - 40.9
+     - 40.7
+     - 17.9
+     - 19.2
+   * - ss_hot (ss, 1.71 V, 85 C, res high, cap high)
+     - 0.558
+     - 5.27
+     - 35.3
+     - 33.8
+     - 15.4
+     - 15.8
+   * - ss_cold (ss, 1.71 V, -40 C, res high, cap high)
+     - 0.622
+     - 5.04
+     - 41.1
+     - 37.8
+     - 18.0
+     - 16.3
+   * - ff_hot (ff, 1.89 V, 85 C, res low, cap low)
+     - 0.529
+     - 4.13
+     - 42.7
+     - 45.2
+     - 18.7
+     - 22.7
+   * - ff_cold (ff, 1.89 V, -40 C, res low, cap low)
+     - 0.589
+     - 3.97
+     - 49.4
+     - 50.3
+     - 21.6
+     - 23.7
+   * - ss_cold_rlow (ss, 1.71 V, -40 C, res low, cap low)
+     - 0.628
+     - 3.88
+     - 54.0
+     - 47.2
+     - 23.6
+     - 20.7
+
+From these runs at commit 744a48f (with uncommitted changes to the documents only), with tia_amp extracted:
+
+* ``signoff sim signoff/tia.toml trip --corner tt --samples 0``
+* ``signoff sim signoff/tia.toml trip --corner ss_hot --samples 0``
+* ``signoff sim signoff/tia.toml trip --corner ss_cold --samples 0``
+* ``signoff sim signoff/tia.toml trip --corner ff_hot --samples 0``
+* ``signoff sim signoff/tia.toml trip --corner ff_cold --samples 0``
+* ``signoff sim signoff/tia.toml trip --corner ss_cold_rlow --samples 0``
 
 At tt the hand figures lie within 0.2 uA of the over point and 1.3 uA of the
 light point. Over the corners the hand over point reads from 14 % high
