@@ -26,17 +26,19 @@ xauto_b auto_range_n auto_range vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=
 xauto_c auto_range_buf auto_range_n vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 xauto_d auto_range_buf auto_range_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
 
-* clock receiver, a NAND3 of clk, not power_down and auto_range
-* The logic's clock gate stops only its own flops. Gating here too keeps the
-* receiver's nodes still in power-down and in the manual mode, where a clock
-* left running at the pin drew 1.1 uA at tt and 2.2 uA at ff_hot.
-* Three in series, so the NMOS are wider.
-xclk_a clk_n clk clk_mid1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xclk_b clk_mid1 power_down_n clk_mid2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xclk_c clk_mid2 auto_range_buf vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xclk_d clk_n clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xclk_e clk_n power_down_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xclk_f clk_n auto_range_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
+* clock receiver, a NOR3 of clk, power_down and not auto_range, inverted
+* The logic's clock gate stops only its own flops. Holding clk_buf high here
+* too keeps the receiver still in power-down and in the manual mode, where a
+* clock left running at the pin drew 1.1 uA at tt and 2.2 uA at ff_hot. It is
+* held high rather than low so that release never makes a rising edge of its
+* own: the first edge that the logic counts is always one of the pin's.
+* Three PMOS in series, so they are twice as wide.
+xclk_a clk_n clk vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xclk_b clk_n power_down_buf vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xclk_c clk_n auto_range_n vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xclk_d clk_mid1 clk vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
+xclk_e clk_mid2 power_down_buf clk_mid1 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
+xclk_f clk_n auto_range_n clk_mid2 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
 xclk_g clk_buf clk_n vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 xclk_h clk_buf clk_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
 

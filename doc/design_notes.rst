@@ -301,6 +301,13 @@ The controller's clock gate stops only the logic's own flops, and the first
 cut received clk through two plain inverters. With the clock left running at
 the pin in power-down, the IP drew 1.11 uA at tt and 2.18 uA at ff_hot
 (``signoff sim doc/datasheet.toml auto_supply``), against 0.78 uA at ff_hot
-with the clock still. The receiver's first stage is now a NAND3 of clk, the
-inverted power_down and auto_range, so it is still in power-down and in the
-manual mode, and the same bench reads 0.010 uA at tt and 0.78 uA at ff_hot.
+with the clock still. The next cut made the receiver's first stage a NAND3
+of clk, the inverted power_down and auto_range, which held the logic's clock
+low while gated. Released while the pin's clock was high, it then made a
+rising edge of its own at release, which the logic counted as its first
+blanking edge: in the whole run at commit 744a48f the 300 uA burst of
+auto_burst switched range 49 ns after release instead of 59 ns, and read
+through the timing, the blanking could shrink to 3.5 periods, 17.5 ns at
+200 MHz, against the 20 ns that it must hold. The first stage is now a NOR3
+of clk, power_down and the inverted auto_range, so the logic's clock is held
+high while gated and every edge it counts is one of the pin's.
