@@ -6,7 +6,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from .measure import MeasurementError, burst_errors
+from .measure import MeasurementError, _window_mean, burst_errors
 from .prbs import EDGE, prbs7
 
 BIT = 2.5e-9
@@ -133,10 +133,7 @@ def _mean(t, v, start, stop):
     stop = min(stop, t[-1]) if stop - t[-1] < 1e-15 else stop
     if not t[0] <= start < stop <= t[-1]:
         raise MeasurementError(f"the record {t[0]:g} s to {t[-1]:g} s does not cover {start:g} s to {stop:g} s")
-    inner = (t > start) & (t < stop)
-    times = np.concatenate(([start], t[inner], [stop]))
-    values = np.concatenate(([np.interp(start, t, v)], v[inner], [np.interp(stop, t, v)]))
-    return np.trapezoid(values, times) / (stop - start)
+    return _window_mean(t, v, start, stop)
 
 
 def detector_current(t, idd, burst, settle=50e-9, guard=5e-9, tail=20e-9):

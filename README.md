@@ -84,13 +84,13 @@ in signoff/pending with their reason.
 | function | <= 0 |  | 0 | 0 (tt) | met |
 | zt_high | >= 62 | dBohm | 67.01 | 65.36 (ss_cold_rlow) | met |
 | bw_high | >= 250 | MHz | 465.2 | 384.4 (ss_hot) | met |
-| bw_low | >= 500 | MHz | 1191 | 929.9 (ss_hot) | met |
+| bw_low | >= 500 | MHz | 1190 | 927.9 (ss_hot) | met |
 | zt_step | >= 11 and <= 13 | dB | 12.21 | 12.33 (ff_cold) | met |
 | zt_step_mismatch | >= 11 and <= 13 | dB | see worst | 12.32 (tt sample 29) | met |
 | noise | <= 200 | nA | 32.02 | 36.05 (ff_hot) | met |
 | s22_high | <= -10 | dB | -20.16 | -13.9 (ff_cold) | met |
 | s22_low | <= -10 | dB | -20.16 | -13.9 (ff_cold) | met |
-| wake | <= 100 | ns | 7.312 | 7.475 (ss_cold) | met |
+| wake | <= 100 | ns | 7.312 | 7.472 (ss_cold) | met |
 | supply | <= 8 | mA | 6.511 | 6.511 (tt) | met |
 | follower_bias | >= 50 | % | 100.6 | 56.34 (ss_cold_rlow) | met |
 | follower_bias_mismatch | >= 50 | % | see worst | 97.01 (tt sample 6) | met |
@@ -102,7 +102,7 @@ in signoff/pending with their reason.
 | model_agreement | <= 10 | % | 0.04162 | 1.795 (ss_hot) | met |
 | overshoot_high | <= 10 | % | 0.527 | 2.1 (ss_hot) | stretch, met |
 | overshoot_low | <= 10 | % | 3.776 | 6.174 (ss_cold_rlow) | stretch, met |
-| powerdown | <= 2 | uA | see worst | 0.7768 (ff_hot) | stretch, met |
+| powerdown | <= 2 | uA | see worst | 0.724 (ff_hot) | stretch, met |
 | m2_headroom | >= 300 | mV | 751.6 | 550.4 (ss_cold_rlow) | met |
 | pin_level | >= 300 | mV | 571.4 | 448.1 (ss_cold_rlow) | met |
 | sink_current | >= 3 | mA | 4.726 | 4.108 (ss_hot) | met |
@@ -122,12 +122,12 @@ in signoff/pending with their reason.
 | auto_errors_fast | <= 0 |  | 0 | 0 (tt) | met |
 | auto_range | <= 0 |  | 0 | 0 (tt) | met |
 | auto_range_fast | <= 0 |  | 0 | 0 (tt) | met |
-| auto_input | <= 1.95 | V | 1.792 | 1.857 (ss_cold) | met |
-| auto_input_fast | <= 1.95 | V | 1.792 | 1.857 (ss_cold) | met |
-| detector_supply | <= 0.3 | mA | 0.2136 | 0.2578 (ff_cold) | met |
+| auto_input | <= 1.95 | V | 1.792 | 1.856 (ss_cold) | met |
+| auto_input_fast | <= 1.95 | V | 1.793 | 1.856 (ss_cold) | met |
+| detector_supply | <= 0.3 | mA | 0.2137 | 0.2578 (ff_cold) | met |
 | logic_failures | <= 0 |  | 0 | 0 (tt) | met |
 
-Figures from the whole run `make signoff` (`signoff run signoff/tia.toml`) at commit 744a48f, with tia_amp extracted (with tia_range_switch drawn inside); tia_bias, tia_buffer, tia_clamp, tia_range_ctrl, tia_range_detect schematic.
+Figures from the whole run `make signoff` (`signoff run signoff/tia.toml`) at commit e8a9ca2, with tia_amp extracted (with tia_range_switch drawn inside); tia_bias, tia_buffer, tia_clamp, tia_range_ctrl, tia_range_detect schematic.
 
 Four planted faults run with signoff/tia.toml, each a patch that signoff
 applies to a copy. tests/faults/startup_open.patch leaves the bias start-up
@@ -220,7 +220,7 @@ extraction (capacitance only) and the row amp_zt, the high-range
 transimpedance at amp_out at 10 MHz (benches/amp.sp) with the follower and
 bias of the top cell as its load. The pin's 62 dBohm needs about 69 dBohm
 there with the buffer's worst gain of 0.45. From the run
-`signoff run signoff/tia_amp.toml` at commit 744a48f (the same figures as at b2d4523 and e4feab5), on the extracted layout:
+`signoff run signoff/tia_amp.toml` at commit e8a9ca2 (the same figures as at b2d4523 and e4feab5), on the extracted layout:
 
 | corner | amp_zt (dBohm) |
 |---|---|
