@@ -66,6 +66,8 @@ xl_outp light light_stage2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.2 nf=1 ad=0.2
 xl_outn light light_stage2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small, stage 2 sees little load
 
 * over comparator, first stage
+* a copy of the light comparator, device for device, so both trip points
+* carry the same offset
 xo_in over_diode amp_out over_tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xl_in
 xo_ref over_stage1 over_level over_tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xo_diode over_diode over_diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -73,7 +75,7 @@ xo_mirror over_stage1 over_diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 n
 xo_tail_switch over_tail enable over_tail_sink vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xo_tail over_tail_sink bias_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* over comparator, second stage and output
+* over comparator, second stage and output, as the light comparator's
 xo_gain over_stage2 over_stage1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the light comparator
 xo_sink_switch over_stage2 enable over_sink vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xo_sink over_sink bias_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
