@@ -214,8 +214,12 @@ def figure(title, stamp):
     axes.set_title(title, fontsize=11)
     axes.grid(True, which="major", color="0.85", linewidth=0.6)
     axes.grid(True, which="minor", color="0.93", linewidth=0.4)
-    fig.text(0.01, 0.012, "\n".join(textwrap.wrap(stamp, 150)), fontsize=6.5, color="0.35")
+    add_stamp(fig, stamp)
     return fig, axes
+
+
+def add_stamp(fig, stamp):
+    fig.text(0.01, 0.012, "\n".join(textwrap.wrap(stamp, 150)), fontsize=6.5, color="0.35")
 
 
 def save(fig, path, stamp):
@@ -320,7 +324,7 @@ def plot_burst(found, stamp, path):
     panels[0].text((burst.payload - burst.release) * 1e9, 0.95, " payload", transform=panels[0].get_xaxis_transform(),
                    fontsize=8, color="tab:green", va="top")
     panels[-1].set_xlabel("time after power-down release (ns)")
-    fig.text(0.01, 0.012, "\n".join(textwrap.wrap(stamp, 150)), fontsize=6.5, color="0.35")
+    add_stamp(fig, stamp)
     save(fig, path, stamp)
 
 

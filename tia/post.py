@@ -223,12 +223,12 @@ def bench_operating_point(folder, args, report):
                 report.figure("unit_ohm", point["unit_ohm"])
 
 
-def supply_current(folder, file_name):
-    data = read_wrdata(folder / file_name, "time", real=["i(vdd)"])
-    level = measure.final_mean(data["time"], data["i(vdd)"])
+def supply_current(folder, file_name, column="i(vdd)"):
+    data = read_wrdata(folder / file_name, "time", real=[column])
+    level = measure.final_mean(data["time"], data[column])
     if level > 0:
         raise MeasurementError(
-            f"{file_name}: i(vdd) settles at +{level:.3g} A, so the IP delivers current into the supply")
+            f"{file_name}: {column} settles at +{level:.3g} A, so the IP delivers current into the supply")
     return -level
 
 
@@ -251,11 +251,7 @@ def bench_auto_supply(folder, args, report):
 
 def bench_detector_off(folder, args, report):
     with report.attempt("detector_off_na"):
-        data = read_wrdata(folder / "detector_off.txt", "time", real=["i(vdetect)"])
-        level = measure.final_mean(data["time"], data["i(vdetect)"])
-        if level > 0:
-            raise MeasurementError(f"detector_off.txt: i(vdetect) settles at +{level:.3g} A, into the supply")
-        report.figure("detector_off_na", -level * 1e9)
+        report.figure("detector_off_na", supply_current(folder, "detector_off.txt", "i(vdetect)") * 1e9)
 
 
 def bench_burst(folder, args, report):
