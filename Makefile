@@ -51,12 +51,16 @@ eye: layout logic
 	[ $$bench -eq 0 ] || echo "the model bench ended with exit $$bench"; \
 	[ $$bench -eq 0 ] && [ $$record -eq 0 ]
 
-# The drawn core, rebuilt from layout/tia_amp.py on every call
+# Every drawn block, rebuilt from its script in layout/ on every call;
+# layout/sky130_draw.py is the helper module that the scripts share
+LAYOUT_SCRIPTS := $(filter-out layout/sky130_draw.py,$(wildcard layout/*.py))
+
 layout:
-	$(PYTHON) layout/tia_amp.py
+	@for script in $(LAYOUT_SCRIPTS); do $(PYTHON) $$script || exit 1; done
 
 layout-png:
-	$(PYTHON) layout/tia_amp.py --png doc/tia_amp_layout.png
+	@for script in $(LAYOUT_SCRIPTS); do \
+		$(PYTHON) $$script --png doc/$$(basename $$script .py)_layout.png || exit 1; done
 
 # Datasheet plots from the last whole run (make signoff), named on every plot
 # by RUN_NAME. RUN_DIR can point at another run's spec folder.
