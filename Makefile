@@ -83,7 +83,7 @@ clean:
 # controller's testbench in Icarus in $SIGNOFF_DIR (build/logic when unset)
 # and fails when either step fails or no failures line is printed.
 VLNGGEN := $(dir $(shell command -v ngspice))../share/ngspice/scripts/vlnggen
-.PHONY: logic logic-test
+.PHONY: logic logic-test flow
 
 logic:
 	@rm -rf build/logic/cosim && mkdir -p build/logic/cosim
@@ -101,4 +101,9 @@ logic-test:
 	if [ $$status -ne 0 ]; then echo "tia_range_ctrl_tb ended with exit $$status"; exit 1; fi; \
 	if [ "$$(grep -Ec '^failures = [0-9]+$$' "$$dir/tia_range_ctrl_tb.log")" != 1 ]; then \
 		echo "tia_range_ctrl_tb printed no single failures line"; exit 1; fi
+# flow takes the controller through OpenROAD-flow-scripts into build/flow
+# and prints its timing, checks, area and power (tia/flow.py).
+flow:
+	$(PYTHON) -m tia.flow
+
 # End of range controller

@@ -315,3 +315,36 @@ e8a9ca2 the auto_supply bench reads 0.019 uA at tt and 0.82 uA at ff_hot in
 power-down with the clock running, and signoff sim of auto_burst at tt
 switches the 80, 300 and 1000 uA bursts with light at release 56.4, 58.9 and
 51.4 ns after release, each on the sixth edge of the pin's clock.
+
+Set latches raced their own clear in gates
+------------------------------------------
+
+The controller's light and over catches were plain latches written as "clear
+while hold, else set while the condition holds". Synthesis has no latch with
+a clear for that form, so it folded hold into the latch's enable and data.
+At the release of power_down both then change together, and the first
+gate-level run of the testbench on the synthesised netlist (``python3 -m
+tia.flow``) found range_sel at 1 from release on in a burst below the
+threshold, 246069 failed checks in all. Both catches are now one module,
+tia_set_latch, which the flow builds as the library's latch with a reset pin
+(sky130_fd_sc_hd__dlrtp_1, data tied high, the condition on its gate). Its
+reset wins over the gate, and the condition's flops are cleared by the same
+hold, so nothing races at release. The schematic views keep the plain latch.
+
+Cell models counted their unit delay in nanoseconds
+---------------------------------------------------
+
+The kit's cell models have a 1 ns timescale, so ``-DUNIT_DELAY=#1`` gave
+every flop and latch 1 ns, and the gate-level run failed wherever the
+testbench looks 1 ps after an edge. The unit delay is now ``#0.001``
+(1 ps). The testbench's checks just after an edge then raced the models'
+own 1 ps, so they now wait SETTLE after the edge: 1 ps on the RTL, as
+before, and 20 ps on a gate-level netlist.
+
+One corner at a time in the flow's report
+-----------------------------------------
+
+OpenSTA's report_worst_slack takes no corner, so flow/report.tcl loads one
+Liberty corner in each OpenROAD session and tia/flow.py runs it three times
+(slow and fast for timing, hot fast for power and leakage). This also keeps
+any clock latency from mixing two corners.

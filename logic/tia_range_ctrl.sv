@@ -59,11 +59,11 @@ module tia_range_ctrl (
   // Light
   // Light is latched rather than sampled, because a 1010 preamble at
   // 400 Mb/s repeats at 200 MHz and a sampling flop can miss every bit of it.
-  always_latch
-    if (hold)
-      light_seen = 1'b0;
-    else if (blanking_done && light)
-      light_seen = 1'b1;
+  tia_set_latch light_latch (
+    .clear(hold),
+    .set  (blanking_done && light),
+    .q    (light_seen)
+  );
 
   // Decision window
   always_ff @(posedge gated_clock or posedge hold)
@@ -85,11 +85,11 @@ module tia_range_ctrl (
   // Over catch
   // A level-sensitive set, so a single 2.5 ns bit between clock edges and an
   // over that is already high when the window opens both count.
-  always_latch
-    if (hold)
-      catch_low = 1'b0;
-    else if (window_open && over)
-      catch_low = 1'b1;
+  tia_set_latch catch_latch (
+    .clear(hold),
+    .set  (window_open && over),
+    .q    (catch_low)
+  );
 
   always_ff @(posedge gated_clock or posedge hold)
     if (hold)
@@ -111,6 +111,14 @@ module tia_clock_gate (
   output logic gated_clock
 );
 
+`ifdef OPENROAD_CLKGATE
+  // the flow's map file makes this the library's clock-gating cell
+  OPENROAD_CLKGATE icg (
+    .CK (clk),
+    .E  (enable),
+    .GCK(gated_clock)
+  );
+`else
   logic enable_latched;
 
   always_latch
@@ -118,5 +126,33 @@ module tia_clock_gate (
       enable_latched = enable;
 
   assign gated_clock = clk && enable_latched;
+`endif
+
+endmodule
+
+// Set latch, cleared while clear is high
+// Synthesis folds a plain latch's clear into its enable and data, so at the
+// release of clear both change at once and the latch can catch a 1 that was
+// never set. The library's latch with a reset pin has no such race.
+module tia_set_latch (
+  input  logic clear,
+  input  logic set,
+  output logic q
+);
+
+`ifdef SKY130_CELLS
+  sky130_fd_sc_hd__dlrtp_1 latch (
+    .D      (1'b1),
+    .GATE   (set),
+    .RESET_B(!clear),
+    .Q      (q)
+  );
+`else
+  always_latch
+    if (clear)
+      q = 1'b0;
+    else if (set)
+      q = 1'b1;
+`endif
 
 endmodule

@@ -10,6 +10,14 @@ module tia_range_ctrl_tb;
   localparam int WATCHDOG_STEPS = 200;
   localparam int MESSAGES_MAX = 40;
 
+  // Time from an input or clock edge to the check that follows it. The cell
+  // models give every flop and latch 1 ps, so the gate-level run looks later.
+`ifdef GATE_LEVEL
+  localparam int SETTLE = 20;
+`else
+  localparam int SETTLE = 1;
+`endif
+
   localparam int AT_RELEASE = 0;
   localparam int AT_WINDOW = 1;
   localparam int AT_LOCK = 2;
@@ -141,16 +149,25 @@ module tia_range_ctrl_tb;
   endtask
 
   // Gated clock, seen through the hierarchy
+  // Synthesis flattens the clock gate, so on the gate-level netlist its output
+  // is the net that keeps the instance's name.
   int     gated_edges = 0;
   longint gated_rise = 0;
+  wire    gated_clock;
 
-  always @(posedge dut.gated_clock) begin
+`ifdef GATE_LEVEL
+  assign gated_clock = dut.\clock_gate.gated_clock ;
+`else
+  assign gated_clock = dut.gated_clock;
+`endif
+
+  always @(posedge gated_clock) begin
     gated_edges++;
     gated_rise = $time;
     check(clk === 1'b1, "gated clock rose without clk");
   end
 
-  always @(negedge dut.gated_clock)
+  always @(negedge gated_clock)
     check($time - gated_rise == period / 2,
           $sformatf("gated clock pulse of %0d ps", $time - gated_rise));
 
@@ -169,8 +186,8 @@ module tia_range_ctrl_tb;
       unknown_samples++;
       check(1'b0, $sformatf("unknown output %b%b%b", range_sel, range_state, detect_enable));
     end
-    if (burst_active && $time > expected_release + 2 && $time < expected_stop - 2) begin
-      if (distance($time, expected_catch) > 2)
+    if (burst_active && $time > expected_release + SETTLE + 1 && $time < expected_stop - 2) begin
+      if (distance($time, expected_catch) > SETTLE + 1)
         expect_outputs($time >= expected_catch, $time < expected_lock, "sample");
     end
   end
@@ -336,20 +353,20 @@ module tia_range_ctrl_tb;
     wait_until(release_time);
     power_down = 1'b0;
     burst_active = 1'b1;
-    #1;
+    #SETTLE;
     expect_outputs(1'b0, 1'b1, "just after release");
 
     // decision
     if (burst_catch != NEVER) begin
       wait_until(burst_catch - 1);
       check(range_sel === 1'b0, "range_sel before the catch");
-      wait_until(burst_catch + 1);
+      wait_until(burst_catch + SETTLE);
       check(range_sel === 1'b1 && range_state === 1'b1, "range_sel just after the catch");
     end
     if (burst_lock != NEVER) begin
       wait_until(burst_lock - 1);
       check(detect_enable === 1'b1, "detect_enable just before the lock");
-      wait_until(burst_lock + 1);
+      wait_until(burst_lock + SETTLE);
       check(detect_enable === 1'b0, "detect_enable just after the lock");
     end
     wait_until(burst_stop);
@@ -368,7 +385,7 @@ module tia_range_ctrl_tb;
     // power-down
     burst_active = 1'b0;
     power_down = 1'b1;
-    #1;
+    #SETTLE;
     expect_outputs(1'b0, 1'b0, "just after power-down");
     gated_at_stop = gated_edges;
     #(3 * period);
@@ -394,7 +411,7 @@ module tia_range_ctrl_tb;
       range_low = ~range_low;
       light = i[0];
       over = i[1];
-      #1;
+      #SETTLE;
       expect_outputs(range_low, 1'b0, "manual, just after range_low moved");
       #(period * 3 / 4 + 700);
       expect_outputs(range_low, 1'b0, "manual, later");
@@ -403,10 +420,10 @@ module tia_range_ctrl_tb;
     over = 1'b0;
     check(gated_edges == gated_start, "gated clock runs in the manual mode");
     power_down = 1'b1;
-    #1;
+    #SETTLE;
     expect_outputs(range_low, 1'b0, "manual power-down");
     range_low = ~range_low;
-    #1;
+    #SETTLE;
     expect_outputs(range_low, 1'b0, "manual power-down, range_low moved");
     #(2 * period);
     check(gated_edges == gated_start, "gated clock runs in manual power-down");
@@ -424,7 +441,7 @@ module tia_range_ctrl_tb;
     light = 1'b1;
     over = 1'b1;
     gated_start = gated_edges;
-    #1;
+    #SETTLE;
     expect_outputs(1'b0, 1'b0, "automatic power-down");
     #(8 * period);
     expect_outputs(1'b0, 1'b0, "automatic power-down, later");
@@ -443,19 +460,19 @@ module tia_range_ctrl_tb;
     check(power_down === 1'b1 && auto_range === 1'b1, "starts in automatic power-down");
     range_low = 1'b1;
     auto_range = 1'b0;
-    #1;
+    #SETTLE;
     expect_outputs(1'b1, 1'b0, "to manual in power-down");
     #(period + 300);
     power_down = 1'b0;
     gated_start = gated_edges;
-    #1;
+    #SETTLE;
     expect_outputs(1'b1, 1'b0, "manual after release");
     light = 1'b1;
     over = 1'b1;
     #(5 * period);
     expect_outputs(1'b1, 1'b0, "manual with light and over");
     range_low = 1'b0;
-    #1;
+    #SETTLE;
     expect_outputs(1'b0, 1'b0, "manual, range_low moved");
     check(gated_edges == gated_start, "gated clock runs in the manual mode");
     power_down = 1'b1;
@@ -464,7 +481,7 @@ module tia_range_ctrl_tb;
     #(period);
     range_low = 1'b1;
     auto_range = 1'b1;
-    #1;
+    #SETTLE;
     expect_outputs(1'b0, 1'b0, "back to automatic in power-down with range_low at 1");
     #(period);
     end_case("");
@@ -694,10 +711,10 @@ module tia_range_ctrl_tb;
 
   // Main
   initial begin
-    #1;
+    #SETTLE;
     expect_outputs(1'b0, 1'b0, "manual power-down at start");
     auto_range = 1'b1;
-    #1;
+    #SETTLE;
     expect_outputs(1'b0, 1'b0, "automatic power-down at start");
     auto_range = 1'b0;
     run_suite(10000);

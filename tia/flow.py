@@ -1,0 +1,152 @@
+"""Flow bench: python3 -m tia.flow, the range controller from RTL to a routed sky130hd layout.
+
+It runs OpenROAD-flow-scripts with flow/config.mk into build/flow, reads the
+routed design back at each Liberty corner with flow/report.tcl, runs the
+controller's testbench on the synthesised and the routed netlists with the
+kit's cell models, and prints the figures as `name = value` lines.
+"""
+
+import argparse
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{}.lib"
+CELL_MODELS = "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+
+# timing at the slow and fast corners, power and leakage at the hot fast one
+TIMING_CORNERS = ("ss_100C_1v60", "ff_n40C_1v95")
+POWER_CORNER = "ff_100C_1v95"
+SUPPLY = 1.95
+
+
+class FlowError(Exception):
+    pass
+
+
+def run(command, log, cwd=ROOT, env=None, timeout=1800):
+    with open(log, "w") as out:
+        result = subprocess.run(command, cwd=cwd, env=env, stdout=out, stderr=subprocess.STDOUT,
+                                text=True, timeout=timeout)
+    if result.returncode != 0:
+        tail = Path(log).read_text()[-3000:]
+        raise FlowError(f"{command[0]} ended with exit {result.returncode}, see {log}\n{tail}")
+    return Path(log).read_text()
+
+
+def only(pattern, text, what):
+    found = re.findall(pattern, text, re.MULTILINE)
+    if len(found) != 1:
+        raise FlowError(f"expected one {what}, found {len(found)}")
+    return found[0]
+
+
+def corner_report(work, results, corner, folder):
+    env = dict(os.environ, FLOW_RESULTS=str(results), TIA_SDC=str(ROOT / "flow/constraint.sdc"),
+               FLOW_LIBERTY=str(Path(os.environ["PDK_ROOT"]) / LIBERTY.format(corner)))
+    text = run(["openroad", "-no_init", "-exit", str(ROOT / "flow/report.tcl")],
+               folder / f"report_{corner}.log", cwd=work, env=env)
+    return parse_report(text, corner)
+
+
+def parse_report(text, corner):
+    """Slacks, cells, area and power of one corner's flow/report.tcl log."""
+    if re.search(r"^\[ERROR|^Error", text, re.MULTILINE):
+        raise FlowError(f"openroad reported an error at {corner}")
+    total = only(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", text, f"power total at {corner}")
+    return {
+        "setup": float(only(r"^worst slack max (\S+)$", text, f"setup slack at {corner}")),
+        "hold": float(only(r"^worst slack min (\S+)$", text, f"hold slack at {corner}")),
+        "cells": int(only(r"^cells (\d+)$", text, "cell count")),
+        "area": float(only(r"^area_um2 (\S+)$", text, "cell area")),
+        "power": float(total[3]),
+        "leakage": float(total[2]),
+    }
+
+
+def gate_level(netlist, folder, name):
+    """The controller's testbench on a gate-level netlist; returns its failures."""
+    models = Path(os.environ["PDK_ROOT"]) / CELL_MODELS
+    binary = folder / f"{name}.vvp"
+    # the cell models' timescale is 1 ns, so their unit delay is given as 1 ps
+    run(["iverilog", "-g2012", "-DGATE_LEVEL", "-DFUNCTIONAL", "-DUNIT_DELAY=#0.001", "-o", str(binary),
+         str(ROOT / "logic/tia_range_ctrl_tb.sv"), str(netlist), str(models / "primitives.v"),
+         str(models / "sky130_fd_sc_hd.v")], folder / f"{name}_compile.log")
+    text = run(["vvp", "-n", str(binary)], folder / f"{name}.log")
+    return int(only(r"^failures = (\d+)$", text, f"failures line of {name}"))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--work", type=Path, default=ROOT / "build/flow", help="the flow's WORK_HOME")
+    parser.add_argument("--png", type=Path, help="only draw a picture of the last routed layout here")
+    args = parser.parse_args(argv)
+    if args.png:
+        sys.path.insert(0, str(ROOT / "layout"))
+        from sky130_draw import write_png
+        write_png(args.work / "results/sky130hd/tia_range_ctrl/base/6_final.gds", args.png,
+                  "python3 -m tia.flow", (700, 700))
+        return 0
+    folder = Path(os.environ.get("SIGNOFF_DIR", args.work / "bench")).resolve()
+    work = args.work.resolve()
+
+    try:
+        for tool in ("make", "openroad", "yosys", "iverilog", "vvp"):
+            if shutil.which(tool) is None:
+                raise FlowError(f"missing tool {tool}")
+        for name in ("FLOW_HOME", "PDK_ROOT"):
+            if not os.environ.get(name):
+                raise FlowError(f"{name} is not set")
+
+        # a clean flow every time, on one core
+        for sub in ("results", "logs", "reports", "objects"):
+            shutil.rmtree(work / sub, ignore_errors=True)
+        folder.mkdir(parents=True, exist_ok=True)
+        env = dict(os.environ, NUM_CORES="1")
+        run(["make", "-C", os.environ["FLOW_HOME"], f"DESIGN_CONFIG={ROOT / 'flow/config.mk'}",
+             f"TIA_ROOT={ROOT}", f"WORK_HOME={work}"], folder / "flow.log", env=env)
+
+        results = work / "results/sky130hd/tia_range_ctrl/base"
+        logs = work / "logs/sky130hd/tia_range_ctrl/base"
+        for name in ("6_final.odb", "6_final.spef", "6_final.gds", "6_final.v", "1_2_yosys.v"):
+            if not (results / name).is_file():
+                raise FlowError(f"the flow wrote no {name}")
+
+        route = json.loads((logs / "5_2_route.json").read_text())
+        if "detailedroute__route__drc_errors" not in route:
+            raise FlowError("5_2_route.json holds no DRC count")
+        drc = int(route["detailedroute__route__drc_errors"])
+
+        timing = [corner_report(work, results, corner, folder) for corner in TIMING_CORNERS]
+        power = corner_report(work, results, POWER_CORNER, folder)
+        synth_failures = gate_level(results / "1_2_yosys.v", folder, "synth_tb")
+        routed_failures = gate_level(results / "6_final.v", folder, "routed_tb")
+    except (FlowError, OSError, subprocess.TimeoutExpired, ValueError) as error:
+        print(f"flow bench failed: {error}", file=sys.stderr)
+        return 1
+
+    figures = {
+        "setup_slack_ns": min(c["setup"] for c in timing),
+        "hold_slack_ns": min(c["hold"] for c in timing),
+        "drc_violations": drc,
+        "cells": power["cells"],
+        "area_um2": power["area"],
+        "power_uw": power["power"] * 1e6,
+        "current_ua": power["power"] / SUPPLY * 1e6,
+        "leakage_nw": power["leakage"] * 1e9,
+        "leakage_ua": power["leakage"] / SUPPLY * 1e6,
+        "synth_failures": synth_failures,
+        "routed_failures": routed_failures,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
