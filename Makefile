@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 EYE_MODELS := build/signoff/tia.sim.model/spec/model
 
-.PHONY: setup sim test signoff check prbs eye layout layout-png plots clean
+.PHONY: setup sim test signoff signoff-configs check prbs eye layout layout-png plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -18,24 +18,41 @@ sim: layout logic
 test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider
 
-# Every configuration, whole. Only SIGNOFF PASS is signed off; OPEN means
-# that all that failed stands in signoff/pending.
+# Every configuration, whole, all at once: tia.toml takes most of the time
+# and the block configurations fill the cores it leaves idle. Only SIGNOFF
+# PASS is signed off; OPEN means that all that failed stands in
+# signoff/pending.
 signoff: layout logic
+	@$(MAKE) -s signoff-configs
+
+signoff-configs:
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 		log=build/$$(basename $$config .toml).signoff.log; \
-		echo "== signoff run $$config"; \
-		signoff run $$config > $$log 2>&1; status=$$?; cat $$log; \
+		( signoff run $$config > $$log 2>&1; echo $$? > $$log.status ) & \
+	done; wait; \
+	failed=0; \
+	for config in $(CONFIGS); do \
+		log=build/$$(basename $$config .toml).signoff.log; \
+		echo "== signoff run $$config"; cat $$log; \
 		verdict=$$(tail -n 1 $$log); \
 		case "$$verdict" in \
 		"SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
-		*) echo "$$config ended '$$verdict' (exit $$status)"; exit 1 ;; \
+		*) echo "$$config ended '$$verdict' (exit $$(cat $$log.status))"; failed=1 ;; \
 		esac; \
-	done
-	@echo "== open items (signoff/pending)"
-	@cat signoff/pending
+	done; \
+	echo "== open items (signoff/pending)"; cat signoff/pending; \
+	exit $$failed
 
-check: test signoff
+# The measurement tests run beside the sign-off, and both must pass.
+check: layout logic
+	@mkdir -p build
+	@$(MAKE) -s test > build/test.log 2>&1 & tests=$$!; \
+	$(MAKE) -s signoff-configs; signoff_status=$$?; \
+	wait $$tests; test_status=$$?; \
+	echo "== pytest"; cat build/test.log; \
+	[ $$test_status -eq 0 ] || echo "the measurement tests failed"; \
+	[ $$test_status -eq 0 ] && [ $$signoff_status -eq 0 ]
 
 prbs:
 	$(PYTHON) -m tia.prbs > benches/prbs7.inc

@@ -18,6 +18,9 @@ xclamp clamp_in vdd 0 tia_clamp
 vclamp in clamp_in 0
 xdetect amp_out light over detect_enable bias_n vdd 0 tia_range_detect
 * wire-load estimates, as in the top cell
+cw_in in 0 1.5f
+cw_amp_out amp_out 0 15f
+cw_out out 0 15f
 cw_bias bias_n 0 30f
 cw_light light 0 10f
 cw_over over 0 10f

@@ -8,6 +8,12 @@ rpd pd_drive power_down 500
 
 xbias bias_n power_down vdd 0 tia_bias
 
+* reference current: a copy of xm1 on line_n with its drain held at line_n's
+* level, because extraction renames the devices inside the bias
+eref ref_hold 0 xbias.line_n 0 1
+vref ref_hold ref_drain 0
+xref ref_drain xbias.line_n 0 0 sky130_fd_pr__nfet_01v8 w=2.7 l=0.5 nf=1 ad=0.783 as=0.783 pd=5.98 ps=5.98
+
 * buffer sink, ten units on bias_n, drains held at 0.5 V
 vhold hold 0 0.5
 vsink hold sink_drain 0
@@ -27,18 +33,18 @@ set wr_singlescale
 set wr_vecnames
 
 * slow ramp
-save @m.xbias.xm1.msky130_fd_pr__nfet_01v8[id] i(vsink)
+save i(vref) i(vsink)
 tran 1n 12u
-let iref = @m.xbias.xm1.msky130_fd_pr__nfet_01v8[id]
+let iref = i(vref)
 let isink = i(vsink)
 wrdata startup_slow.txt iref isink
 
 * fast ramp
 alterparam ramp=10n
 reset
-save @m.xbias.xm1.msky130_fd_pr__nfet_01v8[id] i(vsink)
+save i(vref) i(vsink)
 tran 50p 1u
-let iref = @m.xbias.xm1.msky130_fd_pr__nfet_01v8[id]
+let iref = i(vref)
 let isink = i(vsink)
 wrdata startup_fast.txt iref isink
 
@@ -46,9 +52,9 @@ wrdata startup_fast.txt iref isink
 alterparam steady=1
 alterparam pd_level=1
 reset
-save @m.xbias.xm1.msky130_fd_pr__nfet_01v8[id] i(vsink)
+save i(vref) i(vsink)
 tran 20p 400n
-let iref = @m.xbias.xm1.msky130_fd_pr__nfet_01v8[id]
+let iref = i(vref)
 let isink = i(vsink)
 wrdata startup_pd.txt iref isink
 .endc

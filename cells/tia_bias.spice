@@ -84,11 +84,4 @@ xm29 line_n power_down vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 a
 xm30 follow_gate power_down vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm31 bias_n power_down vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wider, bias_n carries about 1 pF of sink gates
 
-* wire-load estimates
-cw_line_p line_p vss 30f
-cw_line_n line_n vss 30f
-cw_track_p track_p vss 30f
-cw_cascode_p cascode_p vss 30f
-cw_bias_n bias_n vss 30f
-
 .ends tia_bias

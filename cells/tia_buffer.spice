@@ -9,10 +9,13 @@ xmf vdd amp_out source vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=40 ad=29 
 
 * series resistor, 4 units of 100 ohm in parallel: 25 ohm
 * Wide units carry the load current (up to 4 mA) at low current density.
-xrs0 source out vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrs1 source out vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrs2 source out vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrs3 source out vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+* l = 0.51 because Magic's 5.73 um generator at l = 0.5 leaves a 10 nm sliver
+* of resistor body that fails its own P+poly.1a check. The longer body adds
+* about 0.6 % to each unit, whose 100 ohm is mostly its two ends.
+xrs0 source out vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrs1 source out vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrs2 source out vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrs3 source out vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 
 * sink, ten copies of the bias diode unit (w=20 l=0.5 nf=4): 10:1 from
 * bias_n, 4.7 mA at tt, Vdsat 0.18 V at ss_cold
@@ -30,8 +33,5 @@ xs9 source bias_n vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35
 * power-down clamp of amp_out, turns the follower off
 * 1 um: amp_out has no supply in power-down, so only leakage is held
 xmc amp_out power_down vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* wire-load estimates
-cw_out out vss 15f
 
 .ends tia_buffer

@@ -11,8 +11,4 @@
 * 1 dB point reached 4.5 uA at ff_hot. nf = 2 puts in on the one inner strip.
 xm_clamp vss vss in vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 nf=2 ad=2.32 as=1.16 pd=17.16 ps=8.58
 
-* wire-load estimate
-* placed at the left edge of tia_amp, about 15 um of metal2 from the end of in's lead
-cw_in in vss 1.5f
-
 .ends tia_clamp

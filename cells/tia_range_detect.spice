@@ -45,8 +45,12 @@ xm_source source_sink bias_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 a
 * light comparator, first stage
 * amp_out drives the diode side, whose drain hardly moves, so its gate sees
 * no Miller gain
-xl_in light_diode amp_out light_tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 um2 keeps amp_out's load near 1.5 fF, short for gm
-xl_ref light_stage1 light_level light_tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xl_in
+* The pair is drawn in common centroid (in, ref, ref, in), so each side is two
+* equal halves here too, one instance a finger, for LVS to match device for device.
+xl_in_a light_diode amp_out light_tail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.5 um2 keeps amp_out's load near 1.5 fF, short for gm
+xl_in_b light_diode amp_out light_tail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xl_ref_a light_stage1 light_level light_tail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xl_in
+xl_ref_b light_stage1 light_level light_tail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xl_diode light_diode light_diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, Vsg 0.8 V leaves the input pair room at ss_cold
 xl_mirror light_stage1 light_diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xl_diode
 xl_tail_switch light_tail enable light_tail_sink vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ enable, 65 mV at tt
@@ -68,8 +72,10 @@ xl_outn light light_stage2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=
 * over comparator, first stage
 * a copy of the light comparator, device for device, so both trip points
 * carry the same offset
-xo_in over_diode amp_out over_tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xl_in
-xo_ref over_stage1 over_level over_tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xo_in_a over_diode amp_out over_tail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xl_in, halves for the common centroid
+xo_in_b over_diode amp_out over_tail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xo_ref_a over_stage1 over_level over_tail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xo_ref_b over_stage1 over_level over_tail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xo_diode over_diode over_diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xo_mirror over_stage1 over_diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xo_tail_switch over_tail enable over_tail_sink vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -82,14 +88,5 @@ xo_sink over_sink bias_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 nf=1 ad=0.4
 xo_hold over_stage2 enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xo_outp over over_stage2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xo_outn over over_stage2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-
-* wire-load estimates
-cw_amp_out amp_out vss 15f
-cw_over_level over_level vss 10f
-cw_light_level light_level vss 10f
-cw_bias_n bias_n vss 10f
-cw_enable enable vss 10f
-cw_light light vss 5f
-cw_over over vss 5f
 
 .ends tia_range_detect

@@ -7,6 +7,7 @@ of metal2 tracks, one a net, and every terminal drops to its track on metal3.
 """
 
 import argparse
+import math
 import os
 import subprocess
 import sys
@@ -25,9 +26,25 @@ JOG = 1.5                   # reach of an m2 jog beside a device, to find room f
 
 LAYERS = {"diff": (65, 20), "poly": (66, 20), "li": (67, 20), "m1": (68, 20), "m3": (70, 20), "m4": (71, 20)}
 
+# Current limits in mA/um of width or mA a cut, from the kit's
+# sky130_fd_sc_hd__nom.tlef (sky130_fd_sc_hd techlef), DCCURRENTDENSITY
+# AVERAGE, which holds to Tj = 90 C. The kit's files give no figure for li1,
+# licon or poly.
+CURRENT_LIMIT = {"m1": 2.8, "m2": 2.8, "m3": 6.8, "m4": 6.8, "mcon": 0.36, "via1": 0.29, "via2": 0.48,
+                 "via3": 0.48}
+
 
 def snap(value):
     return round(round(value / GRID) * GRID, 3)
+
+
+def width_for(layer, current):
+    """Width in um, on a 0.1 um step, that carries current (mA)."""
+    return math.ceil(current / CURRENT_LIMIT[layer] / 0.1) * 0.1
+
+
+def cuts_for(layer, current):
+    return math.ceil(current / CURRENT_LIMIT[layer])
 
 
 @dataclass
@@ -261,24 +278,31 @@ def ring_sides(li_shapes):
     return Box(ring.x0, ring.y0, ring.x1, ring.y0 + 0.17), Box(ring.x0, ring.y1 - 0.17, ring.x1, ring.y1)
 
 
-def wire_mos(plan, mos, track_y):
-    """Strap a multi-finger MOS and drop its terminals to their tracks; returns its gate pad."""
-    draw = plan.draw
+def mos_stripes(plan, mos):
+    """A placed MOS's source/drain stripes left to right, their roles (S or D) and its diffusion."""
     stripes = sorted((s for s in plan.shapes(mos.name, "m1") if s.y1 - s.y0 > 0.8 * mos.width),
                      key=lambda s: s.x0)
-    diff = max(plan.shapes(mos.name, "diff"), key=lambda s: (s.x1 - s.x0) * (s.y1 - s.y0))
-    yc = diff.yc
     nf = mos.fingers + 2 * mos.dummies
     if len(stripes) != nf + 1:
         raise SystemExit(f"{mos.name}: found {len(stripes)} source/drain stripes, expected {nf + 1}")
-
-    # straps: sources below the middle, drains above
-    offset = max(mos.width / 4, 0.27)
-    strap_y = {"S": yc - offset, "D": yc + offset}
     roles = []
     for i in range(nf + 1):
         j = i - mos.dummies
         roles.append("S" if j < 0 or j > mos.fingers or j % 2 == 0 else "D")
+    diff = max(plan.shapes(mos.name, "diff"), key=lambda s: (s.x1 - s.x0) * (s.y1 - s.y0))
+    return stripes, roles, diff
+
+
+def wire_mos(plan, mos, track_y):
+    """Strap a multi-finger MOS and drop its terminals to their tracks; returns its gate pad."""
+    draw = plan.draw
+    stripes, roles, diff = mos_stripes(plan, mos)
+    yc = diff.yc
+    nf = mos.fingers + 2 * mos.dummies
+
+    # straps: sources below the middle, drains above
+    offset = max(mos.width / 4, 0.27)
+    strap_y = {"S": yc - offset, "D": yc + offset}
     for role, y in strap_y.items():
         xs = [stripe.xc for stripe, r in zip(stripes, roles) if r == role]
         for x in xs:
@@ -289,6 +313,29 @@ def wire_mos(plan, mos, track_y):
         if roles[i] == roles[i + 1]:
             y = strap_y[roles[i]]
             draw.rect("m1", stripes[i].xc, y - 0.18, stripes[i + 1].xc, y + 0.18)
+
+    gate = wire_gate(plan, mos, track_y, stripes, diff)
+
+    # source and drain drops, from a strap stretched sideways where the stripes are taken
+    for role, net in (("S", mos.source), ("D", mos.drain)):
+        xs = [stripe.xc for stripe, r in zip(stripes, roles) if r == role]
+        y = strap_y[role]
+        x = draw.free_x(net, min(xs) - JOG, max(xs) + JOG, y, track_y[net],
+                        prefer=min(xs) if role == "S" else max(xs))
+        draw.rect("m2", min(x, min(xs)) - 0.18, y - 0.18, max(x, max(xs)) + 0.18, y + 0.18)
+        draw.drop(net, x, y, track_y[net])
+
+    ring_bottom, _ = ring_sides(plan.shapes(mos.name, "li"))
+    wire_ring(plan, ring_bottom, mos.body, track_y)
+    return gate
+
+
+def wire_gate(plan, mos, track_y, stripes, diff):
+    """Join a MOS's working gates, tie its dummy gates to the ring and drop the gate to its track.
+
+    Returns the gate's via pad."""
+    draw = plan.draw
+    nf = mos.fingers + 2 * mos.dummies
 
     # gates: poly bar over the top ends of the working fingers, m1 bar over their pads
     centres = [(stripes[k].xc + stripes[k + 1].xc) / 2 for k in range(nf)]
@@ -338,19 +385,46 @@ def wire_mos(plan, mos, track_y):
         drop = draw.free_x(mos.gate, bar.x0 - JOG, bar.x1 + JOG, gate_y, track_y[mos.gate], prefer=x)
         draw.rect("m2", min(x, drop) - 0.18, gate_y - 0.18, max(x, drop) + 0.18, gate_y + 0.18)
         draw.drop(mos.gate, drop, gate_y, track_y[mos.gate])
-    gate = Box(x - 0.18, gate_y - 0.18, x + 0.18, gate_y + 0.18)
+    return Box(x - 0.18, gate_y - 0.18, x + 0.18, gate_y + 0.18)
 
-    # source and drain drops, from a strap stretched sideways where the stripes are taken
-    for role, net in (("S", mos.source), ("D", mos.drain)):
-        xs = [stripe.xc for stripe, r in zip(stripes, roles) if r == role]
-        y = strap_y[role]
-        x = draw.free_x(net, min(xs) - JOG, max(xs) + JOG, y, track_y[net],
-                        prefer=min(xs) if role == "S" else max(xs))
-        draw.rect("m2", min(x, min(xs)) - 0.18, y - 0.18, max(x, max(xs)) + 0.18, y + 0.18)
-        draw.drop(net, x, y, track_y[net])
 
+def wire_narrow(plan, mos, track_y):
+    """Wire a one-finger MOS too narrow for wire_mos's straps (under about 0.9 um).
+
+    wire_mos's strap vias would touch the gate pads there, so each stripe gets
+    a bare via1 at its middle and leaves on m2 outwards, source to the left
+    and drain to the right."""
+    draw = plan.draw
+    stripes, _, diff = mos_stripes(plan, mos)
+    if mos.fingers != 1 or mos.dummies:
+        raise SystemExit(f"{mos.name}: a narrow device must have one finger and no dummies")
+    yc = diff.yc
+
+    for stripe, net, side in ((stripes[0], mos.source, -1), (stripes[1], mos.drain, 1)):
+        x = stripe.xc
+        draw.square("via1", x, yc, 0.13)
+        draw.rect("m1", x - 0.13, stripe.y0, x + 0.13, stripe.y1)
+        draw.rect("m2", x - 0.13, yc - 0.215, x + 0.13, yc + 0.215)
+        lo, hi = (x - JOG, x - 0.1) if side < 0 else (x + 0.1, x + JOG)
+        drop = draw.free_x(net, lo, hi, yc, track_y[net], prefer=x + 0.1 * side)
+        # as tall as the drop's via2 pad, so no slot is left between the two pads
+        draw.rect("m2", min(x, drop) - 0.13, yc - 0.19, max(x, drop) + 0.13, yc + 0.19)
+        draw.drop(net, drop, yc, track_y[net])
+
+    # gate: riser from the top pad; the bottom pad gets a bar for the m1 minimum area
+    top = next(s for s in plan.shapes(mos.name, "m1") if s.y0 > diff.y1)
+    bottom = next(s for s in plan.shapes(mos.name, "m1") if s.y1 < diff.y0)
+    half = max(bottom.x1 - bottom.x0, 0.5) / 2
+    draw.rect("m1", bottom.xc - half, bottom.y0, bottom.xc + half, bottom.y1)
+    x, gate_y = top.xc, top.y1 + 0.35
+    draw.rect("m1", x - 0.18, top.y0, x + 0.18, gate_y)
+    draw.via1(x, gate_y)
+    drop = draw.free_x(mos.gate, top.x0 - JOG, top.x1 + JOG, gate_y, track_y[mos.gate], prefer=x)
+    draw.rect("m2", min(x, drop) - 0.18, gate_y - 0.18, max(x, drop) + 0.18, gate_y + 0.18)
+    draw.drop(mos.gate, drop, gate_y, track_y[mos.gate])
+
+    ring_bottom, _ = ring_sides(plan.shapes(mos.name, "li"))
     wire_ring(plan, ring_bottom, mos.body, track_y)
-    return gate
 
 
 def wire_ring(plan, side, net, track_y):
@@ -430,12 +504,26 @@ def wire_array(plan, name, columns, strings, track_y, dummy_net="vss"):
             draw.tap(lower_net, x, "m3")
 
     # guard ring to vss from its top side, left of the first unit
+    ring_tap(plan, name, "vss", track_y)
+
+
+def ring_tap(plan, name, net, track_y):
+    """Contact a guard ring's top side near its left corner and rise on metal1 to the net's track."""
+    draw = plan.draw
     _, ring_top = ring_sides(plan.shapes(name, "li"))
     x = ring_top.x0 + 0.4
     draw.rect("mcon", x - 0.085, ring_top.yc - 0.085, x + 0.085, ring_top.yc + 0.085)
-    draw.rect("m1", x - STUB_WIDTH / 2, ring_top.yc - 0.145, x + STUB_WIDTH / 2, track_y["vss"])
-    draw.via1(x, track_y["vss"])
-    draw.tap("vss", x, "m1")
+    draw.rect("m1", x - STUB_WIDTH / 2, ring_top.yc - 0.145, x + STUB_WIDTH / 2, track_y[net])
+    draw.via1(x, track_y[net])
+    draw.tap(net, x, "m1")
+
+
+def unit_columns(strings, dummies=1):
+    """Columns of a resistor array holding each string's units in turn, dummies at both ends."""
+    columns = [("dummy", 0)] * dummies
+    for name, _, _, units in strings:
+        columns += [(name, i) for i in range(units)]
+    return columns + [("dummy", 0)] * dummies
 
 
 def draw_tracks(plan, track_y, ported, left):

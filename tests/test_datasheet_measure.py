@@ -187,7 +187,8 @@ def project_devices():
 
 def test_project_devices():
     devices = {device.name: device for device in project_devices()}
-    assert len(devices) == 100
+    # the detector's four input devices are drawn as two halves each
+    assert len(devices) == 104
     assert devices["xclamp.xm_clamp"][2:] == ("0", "0", "clamp_in", "vdd")
     assert devices["xamp.xm1"][2:] == ("xamp.d1", "in", "0", "0")
     assert devices["xamp.xm2"][2:] == ("amp_out", "xamp.d1", "xamp.s2", "xamp.s2")

@@ -205,7 +205,16 @@ def write_trip(folder):
     high = 200e-6 * factor
     return {"i1db_high_ua": high * 1e6, "in_1ma_high_v": 0.57 + 1.2, "i1db_low_ua": 800 * factor,
             "in_1ma_low_v": 0.57 + 0.8, "clamp_ua": high * 1e3, "trip_ua": 40, "light_ua": 20,
-            "trip_ratio": 40e-6 / high, "trip_gap_ua": 20}
+            "trip_gap_ua": 20, "trip_ratio": 40e-6 / high}
+
+
+def write_threshold(folder):
+    current = np.arange(0, 120e-6 + 0.25e-6, 0.5e-6)
+    write_wrdata(folder / "threshold.txt", ("i-sweep", current), {
+        "v(light)": 1.8 * np.clip((current - 19.5e-6) / 1e-6, 0, 1),
+        "v(over)": 1.8 * np.clip((current - 39.5e-6) / 1e-6, 0, 1),
+        "v(vdd)": np.full(len(current), 1.8)})
+    return {"trip_ua": 40, "light_ua": 20, "trip_gap_ua": 20}
 
 
 def write_auto_burst(folder):
@@ -246,6 +255,7 @@ BENCHES = {
         "trip_high.txt": ["i1db_high_ua", "clamp_ua", "trip_ua", "light_ua", "trip_ratio", "trip_gap_ua"],
         "trip_high_clamp.txt": ["in_1ma_high_v"],
         "trip_low.txt": ["i1db_low_ua", "in_1ma_low_v"]}),
+    "threshold": (write_threshold, [], {"threshold.txt": ["trip_ua", "light_ua", "trip_gap_ua"]}),
     "auto_burst": (write_auto_burst, ["--plan", "auto_burst_fast", "--vdd", "1.8"], {
         "auto_burst_fast.txt": ["errors", "wrong_range", "in_max_v", "detect_ma"]}),
     "psrr": (write_psrr, [], {

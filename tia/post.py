@@ -23,6 +23,9 @@ F_SUPPLY_START = 1e6
 # photocurrent at which the input clamp must hold in
 CLAMP_CURRENT = 1e-3
 
+# level on in at which the clamp alone is judged
+CLAMP_LEVEL = 1.83
+
 # sink current at tt, the buffer's design value
 DESIGN_SINK = 4.7e-3
 
@@ -195,6 +198,12 @@ def bench_startup(folder, args, report):
             report.figure("sink_settle_ns", (settled - args.release) * 1e9)
 
 
+def bench_bias(folder, args, report):
+    with report.attempt("unit_ua"):
+        data = read_wrdata(folder / "bias.txt", "time", real=["iunit"])
+        report.figure("unit_ua", measure.final_mean(data["time"], data["iunit"]) * 1e6)
+
+
 def bench_dc(folder, args, report):
     with report.attempt("dc figures"):
         names = ["v(out)", "v(vterm)", "v(amp_out)", "s2", "ifollower", "isink"]
@@ -285,18 +294,45 @@ def bench_trip(folder, args, report):
         return
 
     high = sweeps["high"]
-    current = high["i-sweep"]
-    report.figure("clamp_ua", float(np.interp(high["i1db"], current, high["i(vclamp)"])) * 1e6)
-    threshold = float(np.median(high["v(vdd)"])) / 2
+    report.figure("clamp_ua", float(np.interp(high["i1db"], high["i-sweep"], high["i(vclamp)"])) * 1e6)
+    trips = trip_points(high, report)
+    if "trip_ua" in trips:
+        report.figure("trip_ratio", trips["trip_ua"] / high["i1db"])
+
+
+def trip_points(sweep, report):
+    """Over and light trip points of a photocurrent sweep, and their gap."""
+    threshold = float(np.median(sweep["v(vdd)"])) / 2
     trips = {}
     for name, column in (("trip_ua", "v(over)"), ("light_ua", "v(light)")):
         with report.attempt(name):
-            trips[name] = measure.rising_crossing(current, high[column], threshold)
+            trips[name] = measure.rising_crossing(sweep["i-sweep"], sweep[column], threshold)
             report.figure(name, trips[name] * 1e6)
-    if "trip_ua" in trips:
-        report.figure("trip_ratio", trips["trip_ua"] / high["i1db"])
     if len(trips) == 2:
         report.figure("trip_gap_ua", (trips["trip_ua"] - trips["light_ua"]) * 1e6)
+    return trips
+
+
+def bench_threshold(folder, args, report):
+    with report.attempt("trip_ua, light_ua and trip_gap_ua"):
+        sweep = read_wrdata(folder / "threshold.txt", "i-sweep", real=["v(light)", "v(over)", "v(vdd)"])
+        trip_points(sweep, report)
+
+
+def bench_detect(folder, args, report):
+    with report.attempt("light_v, over_v and gap_mv"):
+        data = read_wrdata(folder / "detect.txt", "time", real=["v(amp_out)", "v(light)", "v(over)", "v(vdd)"])
+        time, amp_out = data["time"], data["v(amp_out)"]
+        threshold = float(np.median(data["v(vdd)"])) / 2
+        levels = {}
+        for name in ("light", "over"):
+            try:
+                crossing = measure.rising_crossing(time, data[f"v({name})"], threshold)
+            except MeasurementError as error:
+                raise MeasurementError(f"{name} on the amp_out ramp: {error}") from None
+            levels[name] = float(np.interp(crossing, time, amp_out))
+            report.figure(f"{name}_v", levels[name])
+        report.figure("gap_mv", (levels["over"] - levels["light"]) * 1e3)
 
 
 def _reaches(value, current, name):
@@ -386,6 +422,27 @@ def bench_recovery(folder, args, report):
             report.note(f"{name} range: settles to {level * 1e3:.4g} mV")
 
 
+def bench_buffer(folder, args, report):
+    with report.attempt("rout_ohm"):
+        data = read_wrdata(folder / "buffer.txt", "frequency", cplx=["v(out)"])
+        port = data["v(out)"]
+        if np.any(np.abs(1.0 - port) < 1e-9):
+            raise MeasurementError("buffer.txt: out follows the port exactly, so the follower is open")
+        report.figure("rout_ohm", measure.zt_at(data["frequency"], 50.0 * port / (1.0 - port), F_REF))
+
+
+def bench_clamp(folder, args, report):
+    with report.attempt("clamp_ma"):
+        data = read_wrdata(folder / "clamp.txt", "i-sweep", real=["v(in)"])
+        current, level = data["i-sweep"], data["v(in)"]
+        if np.any(np.diff(current) <= 0) or np.any(np.diff(level) <= 0):
+            raise MeasurementError("clamp.txt: the current or the voltage on in does not strictly increase")
+        if not level[0] <= CLAMP_LEVEL <= level[-1]:
+            raise MeasurementError(f"clamp.txt: in goes from {level[0]:g} V to {level[-1]:g} V "
+                                   f"and never reaches {CLAMP_LEVEL:g} V")
+        report.figure("clamp_ma", float(np.interp(CLAMP_LEVEL, level, current)) * 1e3)
+
+
 # command line
 
 BENCHES = {
@@ -398,18 +455,23 @@ BENCHES = {
     "step": (bench_step, "step overshoot, both ranges"),
     "loop": (bench_loop, "phase margin from Tian's two runs, both ranges"),
     "startup": (bench_startup, "bias reference and sink start-up"),
+    "bias": (bench_bias, "tracking current of one sink unit after power-down release"),
     "dc": (bench_dc, "output level and follower bias"),
     "operating_point": (bench_operating_point, "saturation margins, supply current and resistor unit"),
     "supply": (bench_supply, "active supply current"),
     "powerdown": (bench_powerdown, "power-down supply current"),
     "burst": (bench_burst, "bit errors of a PRBS7 burst, both ranges"),
     "trip": (bench_trip, "1 dB compression of both ranges and the detector's trip points"),
+    "threshold": (bench_threshold, "the detector's trip points alone, manual high range"),
+    "detect": (bench_detect, "amp_out levels where the detector's comparators trip, and their gap"),
     "auto_burst": (bench_auto_burst, "payload errors and ranges of the automatic mode"),
     "auto_supply": (bench_auto_supply, "supply current of the automatic mode, waiting and in power-down"),
     "detector_off": (bench_detector_off, "supply current of the disabled range detector"),
     "psrr": (bench_psrr, "worst supply gain and PSRR from 1 to 250 MHz, both ranges"),
     "overload": (bench_overload, "largest photocurrent within the 1.8 V devices' rating, both ranges"),
     "recovery": (bench_recovery, "output recovery after an overload pulse, both ranges"),
+    "buffer": (bench_buffer, "output resistance of the follower alone at 10 MHz"),
+    "clamp": (bench_clamp, "current of the input clamp alone with in at 1.83 V"),
 }
 
 

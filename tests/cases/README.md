@@ -3,3 +3,9 @@
 `loop_ideal_v.txt` and `loop_ideal_i.txt` are generated: `sh make_loop_ideal.sh` runs ngspice on `loop_ideal.sp`, an ideal loop whose gain is known in closed form, and writes both. The test of Tian's loop gain reads them, and another test reruns the deck and compares.
 
 `model_no_output.sp` and `model_error.sp` are decks for the model bench's runner: the first runs cleanly but writes no file, the second names a model that does not exist. Each must make the bench fail.
+
+`buffer_40ohm.txt` and `clamp_300ohm.txt` are small wrdata files of the buffer and clamp benches with known answers: a 40 ohm output (with a pole at 2 GHz) seen through the 50 ohm port, and a clamp of 1.5 V plus 300 ohm, which reaches 1.83 V at 1.1 mA.
+
+`bias_unit.txt` is a wrdata record of the bias bench: one sink unit off until 20 ns, ramping to 470 uA at 60 ns and steady to 400 ns, so its final current is 470 uA.
+
+`detect_ramp.txt` is a wrdata record of the detector bench: amp_out rises 70 mV each 0.1 us from 1.1 V, light crosses half the supply midway between 0.3 and 0.4 us and over a third of the way from 0.6 to 0.7 us, so the levels are 1.345 V and 1.5433 V and the gap is 198.3 mV.
