@@ -7,12 +7,12 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 EYE_MODELS := build/signoff/tia.sim.model/spec/model
 
-.PHONY: setup sim test signoff signoff-configs check prbs eye layout layout-png plots clean
+.PHONY: setup sim test signoff signoff-configs check prbs eye layout extracted layout-png plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 
-sim: layout logic
+sim: extracted logic
 	signoff sim signoff/tia.toml $(BENCH) --corner $(CORNER)
 
 test:
@@ -22,7 +22,7 @@ test:
 # and the block configurations fill the cores it leaves idle. Only SIGNOFF
 # PASS is signed off; OPEN means that all that failed stands in
 # signoff/pending.
-signoff: layout logic
+signoff: extracted logic
 	@$(MAKE) -s signoff-configs
 
 signoff-configs:
@@ -45,7 +45,7 @@ signoff-configs:
 	exit $$failed
 
 # The measurement tests run beside the sign-off, and both must pass.
-check: layout logic
+check: extracted logic
 	@mkdir -p build
 	@$(MAKE) -s test > build/test.log 2>&1 & tests=$$!; \
 	$(MAKE) -s signoff-configs; signoff_status=$$?; \
@@ -60,7 +60,7 @@ prbs:
 # PRBS15 eye of the model at every corner and range, kept in runs/eye.csv.
 # Too long for CI. The recorder runs even when the model bench fails, so the
 # corners that have no model are still written down as failed lines.
-eye: layout logic
+eye: extracted logic
 	@echo "== signoff sim signoff/tia.toml model"
 	@signoff sim signoff/tia.toml model; bench=$$?; \
 	echo "== eye record"; \
@@ -74,6 +74,19 @@ LAYOUT_SCRIPTS := $(filter-out layout/sky130_draw.py,$(wildcard layout/*.py))
 
 layout:
 	@for script in $(LAYOUT_SCRIPTS); do $(PYTHON) $$script || exit 1; done
+
+# The drawn leaves as signoff/tia.toml simulates them: Magic's extraction of
+# each (signoff extract on the block's own configuration) with its parallel
+# fingers merged, build/extracted/CELL.merged.spice.
+DRAWN := tia_amp tia_buffer tia_bias tia_clamp tia_range_detect
+
+extracted: layout
+	@for cell in $(DRAWN); do \
+		signoff extract signoff/$$cell.toml $$cell > build/extracted.$$cell.log 2>&1 \
+			|| { cat build/extracted.$$cell.log; exit 1; }; \
+		[ -f build/extracted/$$cell.spice ] || { echo "signoff extract wrote no build/extracted/$$cell.spice"; exit 1; }; \
+		$(PYTHON) -m tia.merge_fingers build/extracted/$$cell.spice build/extracted/$$cell.merged.spice || exit 1; \
+	done
 
 layout-png:
 	@for script in $(LAYOUT_SCRIPTS); do \

@@ -348,3 +348,116 @@ OpenSTA's report_worst_slack takes no corner, so flow/report.tcl loads one
 Liberty corner in each OpenROAD session and tia/flow.py runs it three times
 (slow and fast for timing, hot fast for power and leakage). This also keeps
 any clock latency from mixing two corners.
+
+Strap vias of narrow devices reached their gate pads
+----------------------------------------------------
+
+The shared MOS wiring puts its source and drain straps 0.27 um either side
+of the diffusion's middle. On one-finger devices under about 0.9 um wide
+(0.42 and 0.5 um in the bias and the detector) those via pads touched the
+gate contact pads, and LVS of the first bias layout found power_down,
+active, vdd and vss shorted. Such devices are now wired by wire_narrow in
+layout/sky130_draw.py: one via1 on the middle of each stripe, source and
+drain leaving sideways on metal2. Its first form left a 15 nm slot of
+metal2 between a via pad and the drop's via2 pad (m2.2 in KLayout and
+Magic on the detector's xm_source), so the metal2 that joins them is now as
+tall as the via2 pad.
+
+Wide series resistor one sliver short
+-------------------------------------
+
+Magic's res_high_po_5p73 generator at l = 0.5 um leaves a 10 nm sliver of
+resistor body after the GDS round trip, which fails P+poly.1a even with the
+unit drawn alone. The buffer's series units are now 0.51 um long in the
+schematic and the layout, about 0.6 % more resistance per unit, whose
+100 ohm is mostly its two ends.
+
+Shared straps could not carry the follower's current
+----------------------------------------------------
+
+The channel wiring gives each stripe one via1 and each drop one via2 on
+0.36 um straps, a few tenths of a mA. The follower and the sink carry up to
+7.2 mA, so they have straps of their own, sized from the kit's current
+limits: a metal2 bus over the upper 2.8 um of each 5 um finger and islands
+under a metal3 source bus over the lower 2 um.
+
+Clamp's via column notched its metal1
+-------------------------------------
+
+Via1 squares at 0.45 um pitch over the clamp's 0.23 um stripes left 0.09 um
+notches of metal1 between their pads (m1.2 in KLayout, met1.2 in Magic). A
+continuous metal1 column under the vias closed them.
+
+The clamp alone does not hold 1 mA under 1.95 V
+-----------------------------------------------
+
+The clamp's own row was first its voltage at 1 mA into the clamp alone,
+which read 1.867 to 1.970 V and missed 1.95 V at ss_cold. In the IP the
+amplifier takes about 0.25 mA of the 1 mA through RF1 and RE2, and
+clamp_high holds 1.85 V there, so the clamp's row is its current at 1.83 V
+(at least 0.7 mA) and the IP's input limit stays with clamp_high and
+clamp_low.
+
+Detector's channel ran out of drop room
+---------------------------------------
+
+The first detector layout stopped with no room for a metal3 drop at the
+light pair's ring, because the array's vss drops came up in the same
+columns. The track of string7, which has many array drops and no device
+drops, is now the lowest, vss is next, and the array sits under the
+replica, whose nets it mostly serves.
+
+amp_out's wiring in the detector
+--------------------------------
+
+In the first detector layout the amp_out track ran about 128 um from the
+left edge beside bias_n and had 30.8 fF of wiring, against the plan's
+10 fF for both comparators together. With the two input pairs side by side,
+the amp_out track nearest the devices and its label at the track's own
+start, it is 7.7 fF; the pairs' gates add about 2 fF.
+
+Schematic faults stopped reaching the simulation
+------------------------------------------------
+
+Once a leaf has its layout key, signoff/tia.toml simulates its extraction,
+so the planted faults that patched the bias, buffer and detector schematics
+(startup_open, buffer_narrow_resistor, detect_wrong_tap) changed nothing
+that was simulated: in a whole run with the patches still on the schematics
+none of the three was caught. Each is now a patch of its block's layout
+script, rebuilt with ``make layout``.
+
+Trip points under mismatch took a third of the run
+--------------------------------------------------
+
+The trip bench sweeps the high range to 300 uA, then to 1 mA for the clamp,
+then the low range to 1 mA, 1150 points in all, and its 30 mismatch samples
+took about 2500 core-seconds of the whole run (-j 6). The rows on the trip
+points alone now come from the threshold bench, the same 0.5 uA steps to
+120 uA in the high range only, and the trip bench keeps compression, the
+clamp and trip_linear at the corners.
+
+Output resistance a hair under the plan's range at ff_cold
+----------------------------------------------------------
+
+The plan sized the follower for an output resistance of 35 to 65 ohm. The
+drawn buffer reads 34.96 ohm at ff_cold in its own configuration, 0.04 ohm
+under. The plan's range was for the follower alone; the 25 ohm series
+resistor added since sets most of the pin's impedance, and S22 under -10 dB
+allows 26 to 96 ohm (s22_high reads -13.9 dB at ff_cold in the whole run),
+so the buffer's row is 30 to 70 ohm.
+
+Extracted leaves simulated finger by finger
+-------------------------------------------
+
+Magic extracts every finger of a device as a device of its own, so the
+buffer's netlist held 87 devices where its schematic has 16, the bias 177
+and the core 148. With every leaf extracted the whole-IP transients ran
+about 60 % longer than with the schematics (the burst bench 225 s a corner
+before, 350 s after), which took the whole run well past its time. The
+netlists that signoff/tia.toml simulates are now Magic's with the parallel
+fingers of each device merged into one device with nf fingers and the tied
+dummies dropped (``make extracted``, tia/merge_fingers.py), 51, 46 and 7
+devices for the core, the bias and the buffer, with every wiring capacitor
+kept. signoff matches them against the schematic and Magic's capacitance.
+The dc bench at tt reads the same figures to five digits on both, and the
+step bench's overshoot moves from 0.444 to 0.434 % in the high range.

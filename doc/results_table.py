@@ -59,6 +59,22 @@ def views(folder):
     return "; ".join(parts)
 
 
+# Benches that simulate no transistor netlist of the run
+BENCH_VIEWS = {
+    "logic": "RTL",
+    "flow": "routed controller",
+    "model": "model of the extracted leaves",
+}
+
+
+ROW_VIEWS = {"flow_synth_failures": "synthesised controller"}
+
+
+def row_view(row, leaves):
+    """What a row's figure was taken from."""
+    return ROW_VIEWS.get(row["name"], BENCH_VIEWS.get(row["figure"].split(".")[0], leaves))
+
+
 def read_values(path, values):
     with open(path, newline="") as handle:
         for record in csv.DictReader(handle):
@@ -124,11 +140,13 @@ def main():
     config, rows, values = rows_and_values(args.values)
     schematic = schematic_runs([b["name"] for b in config["bench"]]) if args.schematic else None
 
+    drawn = [f.stem for f in Path(args.netlists).glob("*.spice") if not f.stem.endswith(".schematic")]
+    leaves = "extracted leaves" if drawn else "schematic"
     head = ["row", "limit", "unit", "tt", "worst corner"]
     if schematic is not None:
         head += ["tt, schematic", "worst, schematic"]
-    print("| " + " | ".join(head + ["status"]) + " |")
-    print("|" + "---|" * (len(head) + 1))
+    print("| " + " | ".join(head + ["view", "status"]) + " |")
+    print("|" + "---|" * (len(head) + 2))
     for row in rows:
         found = values.get(row["name"], [])
         cells = [row["name"], limit_text(row), row.get("unit", ""), *figures_text(row, found)]
@@ -141,7 +159,7 @@ def main():
             status = "met" if not failing else "unmet"
             if row.get("stretch"):
                 status = f"stretch, {status}" if ("min" in row or "max" in row) else "reported"
-        print("| " + " | ".join(cells + [status]) + " |")
+        print("| " + " | ".join(cells + [row_view(row, leaves), status]) + " |")
     print()
     print(f"Figures from {args.run}, with {view}.")
     if schematic is not None:

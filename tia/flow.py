@@ -1,6 +1,7 @@
 """Flow bench: python3 -m tia.flow, the range controller from RTL to a routed sky130hd layout.
 
-It runs OpenROAD-flow-scripts with flow/config.mk into build/flow, reads the
+It runs OpenROAD-flow-scripts with flow/config.mk into build/flow (into
+$SIGNOFF_DIR under signoff), reads the
 routed design back at each Liberty corner with flow/report.tcl, runs the
 controller's testbench on the synthesised and the routed netlists with the
 kit's cell models, and prints the figures as `name = value` lines.
@@ -83,17 +84,19 @@ def gate_level(netlist, folder, name):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--work", type=Path, default=ROOT / "build/flow", help="the flow's WORK_HOME")
+    parser.add_argument("--work", type=Path, help="the flow's WORK_HOME (default build/flow, or flow in "
+                        "$SIGNOFF_DIR under signoff, which runs the bench at each corner at once)")
     parser.add_argument("--png", type=Path, help="only draw a picture of the last routed layout here")
     args = parser.parse_args(argv)
     if args.png:
         sys.path.insert(0, str(ROOT / "layout"))
         from sky130_draw import write_png
-        write_png(args.work / "results/sky130hd/tia_range_ctrl/base/6_final.gds", args.png,
+        write_png((args.work or ROOT / "build/flow") / "results/sky130hd/tia_range_ctrl/base/6_final.gds", args.png,
                   "python3 -m tia.flow", (700, 700))
         return 0
-    folder = Path(os.environ.get("SIGNOFF_DIR", args.work / "bench")).resolve()
-    work = args.work.resolve()
+    run_folder = os.environ.get("SIGNOFF_DIR")
+    work = (args.work or (Path(run_folder) / "flow" if run_folder else ROOT / "build/flow")).resolve()
+    folder = Path(run_folder).resolve() if run_folder else work / "bench"
 
     try:
         for tool in ("make", "openroad", "yosys", "iverilog", "vvp"):

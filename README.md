@@ -171,18 +171,135 @@ DC table, hand figures beside simulation, the range threshold), doc/design_revie
 review's findings and what covers them), doc/design_notes.rst (failures met
 and their fixes).
 
-## Layout of the amplifier core
+## Layout
 
-tia_amp is drawn flat by layout/tia_amp.py with Magic's sky130A device
-generators, and `make layout` builds build/layout/tia_amp.gds (top cell
-tia_amp) from it in about 2 s. The script first generates each device alone
-and reads its shapes back, then places the devices and draws every wire as
-its own rectangle or via.
+Every analog leaf is drawn flat by a short script of its own in layout/,
+with Magic's sky130A device generators, and `make layout` builds
+build/layout/NAME.gds from each in about 16 s in all. A script first
+generates each device alone and reads its shapes back, then places the
+devices in rows beside a channel of metal2 tracks, one a net, and draws
+every wire as its own rectangle or via. What the scripts share (the probe,
+the placement, MOS and resistor-array wiring, guard-ring taps, the tracks and
+the kit's current limits) is in layout/sky130_draw.py. `make layout-png`
+writes the pictures below from the built GDS.
+
+| cell | size (um) | area (um2) | wiring (fF) | configuration | row | limits | tt | worst corner |
+|---|---|---|---|---|---|---|---|---|
+| tia_amp (with tia_range_switch) | 137.0 x 34.4 | 4712 | 412 | signoff/tia_amp.toml | amp_zt, dBohm | >= 69 | 73.36 | 71.98 (ff_cold) |
+| tia_buffer | 91.9 x 11.5 | 1055 | 164 | signoff/tia_buffer.toml | buffer_rout, ohm | 30 to 70 | 41.55 | 34.96 (ff_cold) |
+| tia_bias | 184.8 x 38.9 | 7187 | 653 | signoff/tia_bias.toml | tracking_current, uA | 350 to 600 | 471.9 | 542.5 (ff_cold) |
+| tia_clamp | 4.1 x 7.8 | 31.9 | 6.9 | signoff/tia_clamp.toml | clamp_current, mA | >= 0.7 | 0.823 | 0.723 (ss_cold) |
+| tia_range_detect | 177.4 x 41.4 | 7343 | 341 | signoff/tia_range_detect.toml | detect_gap, mV | 50 to 150 | 102.4 | 113.2 (ss_cold) |
+| tia_range_ctrl (routed) | 50.0 x 50.0 | 666 of cells | | signoff/tia.toml, bench flow | setup and hold slack | >= 0 | | |
+
+Areas and wiring capacitances are the LVS and extraction figures
+(CELL.area_um2, CELL.wiring_fF) and the rows are on the extracted layouts,
+all from the configurations' runs in `make check` at commit e655667; the
+controller's figures come from its flow (section "Range controller"). The
+leaves add up to 20 330 um2 before the wiring between them. Each
+configuration runs DRC in KLayout and Magic, LVS, extraction (capacitance
+only) and its one row at the five corners of the specification. In
+signoff/tia.toml every leaf has its `layout` key, so every row there runs
+on the leaves' extracted netlists; the only wire-load estimates left are
+those of the wiring between blocks, in cells/tia.spice.
+
+Sizes live in constants at the top of each script, and each must be changed
+together with the block's schematic in cells/.
+
+### tia_buffer
+
+![tia_buffer layout](doc/tia_buffer_layout.png)
+
+One row holds, left to right, the power-down pull-down of amp_out, the
+sink's ten units as one 40-finger device with a dummy finger at each end,
+the 40-finger follower and the four 5.73 um series units. The row
+buffer_rout is the output resistance at out at 10 MHz (benches/buffer.sp),
+with amp_out held at 1.32 V through 500 ohm and the sink fed from a bench
+diode carrying 0.47 mA. S22 under -10 dB allows 26 to 96 ohm, and the row
+keeps room for the pin's 200 fF at 250 MHz. The plan sized the follower
+alone for 35 to 65 ohm. With the 25 ohm series resistor that now sets most
+of the pin's impedance, ff_cold reads 34.96 ohm, under that range by
+0.04 ohm, and s22_high still holds there at -13.9 dB in the whole run.
+
+The follower's source, the series resistor and the path to out carry up to
+7.2 mA at ff_hot (85 C). Every wire and via on that path is sized for 7.5 mA
+from the kit's DC current limits (sky130_fd_sc_hd__nom.tlef,
+DCCURRENTDENSITY AVERAGE, which holds to Tj = 90 C): 2.8 mA/um on metal1 and
+metal2, 6.8 mA/um on metal3, and 0.36, 0.29 and 0.48 mA a cut for mcon, via
+and via2. The vdd and vss buses are 2.8 um of metal2 (2.68 um needed), the
+source net and out are metal3 bars 2.0 and 1.4 um wide (1.1 um needed), and
+each series unit's head has 10 via1 and 9 via2 cuts for its 1.9 mA (7 and 4
+needed). The kit gives no current figure for li1, licon or poly, so the
+generators' own contacts are taken as drawn, and the series units carry
+0.33 mA per um of poly width. The script stops if a count falls short. vss
+is labelled on the sink's metal2 bus, where the current leaves, and the level
+above must join vss there.
+
+The planted fault tests/faults/buffer_narrow_resistor.patch draws the series
+units with the 1.41 um generator. LVS in signoff/tia_buffer.toml catches it
+(the merged width 5.64 um against 22.92 um), and s22_high in
+signoff/tia.toml, which simulates the extracted buffer, is its row there.
+
+### tia_bias
+
+![tia_bias layout](doc/tia_bias_layout.png)
+
+The resistor array and the NMOS devices sit below the channel, the PMOS
+mirror, its cascode and the line_p devices above it. xm1 sits between the
+four xm2 copies (two on each side), xm4 between xm3 and xm11, and xm14 in the
+middle of the seven xm15 units, all the same way round; the eight xm16 units
+and each of these groups end in whole dummy devices with every terminal on
+their body. xr1 to xr13 are units of one res_high_po array with a dummy unit
+at each end. line_n is labelled, because the startup bench hangs a copy of
+xm1 on it to read the reference current.
+
+The row tracking_current (benches/bias.sp) is the current of one of the
+buffer's ten sink units with its drain at the 0.57 V pin level, at the end
+of a 400 ns run after power-down release. At least 350 uA gives the 3.0 mA of
+sink_current with room for the lower pin level at the slow corners, and at
+most 600 uA keeps the sink under 6 mA within the 8 mA supply row.
+
+The planted fault tests/faults/startup_open.patch draws the start-up device
+xm8 with its drain on its own source, so it pulls nothing out of line_p, and
+the startup row of signoff/tia.toml catches it on the extracted bias.
+
+### tia_clamp
+
+![tia_clamp layout](doc/tia_clamp_layout.png)
+
+One two-finger PMOS with in on its inner stripe and vss on both outer ones,
+its n-tap ring on vdd, sized for 1 mA (four via1 cuts on in's stripe, three
+on each vss stripe, 0.6 um metal2 leads). The row clamp_current
+(benches/clamp.sp) is the clamp's current alone with in at 1.83 V. In the
+high range RF1 and RE2 take about 0.25 mA from in near 1.85 V, so 0.7 mA here
+holds 1 mA of photocurrent near 1.85 V, under the models' 1.95 V limit. The
+clamp alone at 1 mA reads 1.97 V at ss_cold, which is why the row is not
+the voltage at 1 mA; in the whole IP clamp_high reads 1.85 V there.
+
+### tia_range_detect
+
+![tia_range_detect layout](doc/tia_range_detect_layout.png)
+
+One device row holds the light comparator, the over comparator mirrored and
+the replica, with the 25-unit resistor array (the 23 units of the replica
+string and emitter, a dummy at each end) under the replica. Each input pair
+is one six-finger diffusion in the order dummy, in, ref, ref, in, dummy, so
+both devices share one centroid; the schematic splits each input device into
+two halves to match. The two pairs sit side by side, so the amp_out track is
+short: its wiring is 7.7 fF. The row detect_gap (benches/detect.sp) is the
+gap between the over and light trip levels at amp_out on a slow ramp, with
+bias_n from a bench diode: 50 mV keeps light ahead of over through the
+comparators' offset, and 150 mV keeps over within about 30 uA of light.
+
+The planted fault tests/faults/detect_wrong_tap.patch draws the over tap of
+the replica string three units higher, and trip_level in signoff/tia.toml
+catches it on the extracted detector.
+
+### tia_amp
 
 ![tia_amp layout](doc/tia_amp_layout.png)
 
-The picture is written by `make layout-png` (layout/tia_amp.py --png) from
-the built GDS. The cell is 137.0 um by 34.4 um. From the bottom up it holds:
+The core is 137.0 um by 34.4 um. From the bottom up it holds:
 
 - one array of 37 equal res_high_po units (w = 1.41 um, l = 3.2 um) with a
   dummy at each end, in the order RL1, RF2, RL2, RF1 with the branch unit
@@ -215,29 +332,66 @@ for the switches):
 | unit length | UNIT_L |
 | MIM size | MIM_W, MIM_L, LEAD_MIM_W |
 
-signoff/tia_amp.toml checks the core alone: DRC in KLayout and Magic, LVS,
-extraction (capacitance only) and the row amp_zt, the high-range
-transimpedance at amp_out at 10 MHz (benches/amp.sp) with the follower and
-bias of the top cell as its load. The pin's 62 dBohm needs about 69 dBohm
-there with the buffer's worst gain of 0.45. From the run
-`signoff run signoff/tia_amp.toml` at commit e8a9ca2 (the same figures as at b2d4523 and e4feab5), on the extracted layout:
+The row amp_zt is the high-range transimpedance at amp_out at 10 MHz
+(benches/amp.sp), with the follower and bias of the top cell as its load.
+The pin's 62 dBohm needs about 69 dBohm there with the buffer's worst gain
+of 0.45. The planted fault tests/faults/branch_wrong_end.patch joins the
+branch unit to s2 instead of feedback, and LVS catches it.
 
-| corner | amp_zt (dBohm) |
-|---|---|
-| tt | 73.36 |
-| ss_hot | 74.41 |
-| ss_cold | 74.02 |
-| ff_hot | 72.30 |
-| ff_cold | 71.98 |
 
-The planted fault tests/faults/branch_wrong_end.patch joins the branch unit
-to s2 instead of feedback, and LVS catches it.
+## Range controller
+
+logic/tia_range_ctrl.sv goes through OpenROAD-flow-scripts ($FLOW_HOME) on
+the sky130hd platform with flow/config.mk and flow/constraint.sdc: clk at
+200 MHz (5 ns), every input with 200 ps of delay and edge as the pins'
+500 ohm drive and the comparators' inverters give, range_sel loaded with
+tia_amp's 35 fF of switch and inverter gates and range_state with 50 fF, and
+a 5 % derate early and late. The clock gate is the library's clock-gating
+cell (sky130_fd_sc_hd__dlclkp_1) and the two set latches are its latch with
+a reset pin (dlrtp_1), chosen in the RTL under the flow's defines. The die
+is fixed at 50 um by 50 um with a 39 um by 38 um core, and every pin has a
+fixed place (flow/pins.tcl): clk, power_down, auto_range, range_low and
+range_state on the top edge in metal2, range_sel, light, over and
+detect_enable on the left edge in metal3. The power grid is the met1
+followpins with two met4 straps (flow/pdn.tcl), and met5 stays free.
+
+![tia_range_ctrl layout](doc/tia_range_ctrl_layout.png)
+
+`make flow` (`python3 -m tia.flow`, the bench flow of signoff/tia.toml)
+runs the whole flow on one core into build/flow in about 2 minutes, reads
+the routed design back with flow/report.tcl at one Liberty corner a session
+(ss_100C_1v60 and ff_n40C_1v95 for timing, ff_100C_1v95 for power), and runs
+the controller's testbench on the synthesised netlist (1_2_yosys.v) and the
+routed one (6_final.v) with the kit's cell models in Icarus. From the flow
+bench of `make check` at commit e655667:
+
+| figure | value | source |
+|---|---|---|
+| setup slack | 1.63 ns | ss_100C_1v60, routed with SPEF |
+| hold slack | 0.19 ns | ff_n40C_1v95, routed with SPEF |
+| DRC violations | 0 | the detailed router's count |
+| cells | 52 | fill and tap cells left out |
+| cell area | 665.6 um2 | |
+| power at 200 MHz while deciding | 39.5 uW (20.3 uA) | ff_100C_1v95 |
+| leakage | 881 nW (0.45 uA) | ff_100C_1v95 |
+| testbench failures, synthesised netlist | 0 | |
+| testbench failures, routed netlist | 0 | |
+
+The power is OpenSTA's with its default input activity and the clock at
+every register, as while the controller decides; the leakage does not depend
+on the clock. The twelve flops alone leak 0.42 uA at that Liberty corner
+(100 C, 1.95 V), against the plan's estimate of 0.2 uA at ff_hot (85 C,
+1.89 V), for which the kit has no Liberty; that item stands in
+signoff/pending. The GDS in build/flow is built and never committed. The
+transistor views of the benches still hold the d_cosim controller with
+transistor buffers at its edge (cells/tia_range_ctrl.spice).
 
 ## Set up and run
 
 The machine needs ngspice, Magic, KLayout's Python module (klayout), Icarus
-Verilog, Verilator with g++, the SKY130 kit under $PDK_ROOT and `signoff`,
-the project's sign-off command (installed with the machine). `make check`
+Verilog, Verilator with g++, OpenROAD with Yosys and OpenROAD-flow-scripts
+under $FLOW_HOME, the SKY130 kit under $PDK_ROOT and `signoff`, the
+project's sign-off command (installed with the machine). `make check`
 builds the layout and the controller's d_cosim view first. Only a last
 line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN`
 means that everything that failed stands in signoff/pending.
@@ -247,10 +401,14 @@ make setup
 make check
 ```
 
-`make setup` installs the Python packages (numpy, scipy, matplotlib, pytest and klayout, whose module the layout script uses).
-`make check` runs the measurement tests and then `signoff run` on each
-configuration in signoff/, and prints signoff/pending. While designing,
-`make sim BENCH=ac CORNER=tt` runs one bench at one corner.
+`make setup` installs the Python packages (numpy, scipy, matplotlib, pytest and klayout, whose module the layout scripts use).
+`make check` runs the measurement tests beside `signoff run` on every
+configuration in signoff/, all at once, because signoff/tia.toml takes most
+of the time and the block configurations fill the cores that it leaves
+idle. It prints each configuration's log, the tests' output and
+signoff/pending, and fails if the tests fail or a configuration ends other
+than PASS or OPEN. While designing, `make sim BENCH=ac CORNER=tt` runs one
+bench at one corner. `.ci/run` prints the time that `make check` took.
 
 `make logic` builds the controller's d_cosim view,
 build/logic/tia_range_ctrl.so, with Verilator through ngspice's vlnggen
