@@ -443,7 +443,8 @@ The plan sized the follower for an output resistance of 35 to 65 ohm. The
 drawn buffer reads 34.96 ohm at ff_cold in its own configuration, 0.04 ohm
 under. The plan's range was for the follower alone; the 25 ohm series
 resistor added since sets most of the pin's impedance, and S22 under -10 dB
-allows 26 to 96 ohm (s22_high reads -13.9 dB at ff_cold in the whole run),
+allows 26 to 96 ohm (s22_high reads -14.0 dB at ff_cold in the whole run at
+commit b68cda1),
 so the buffer's row is 30 to 70 ohm.
 
 Extracted leaves simulated finger by finger
