@@ -9,3 +9,7 @@
 `bias_unit.txt` is a wrdata record of the bias bench: one sink unit off until 20 ns, ramping to 470 uA at 60 ns and steady to 400 ns, so its final current is 470 uA.
 
 `detect_ramp.txt` is a wrdata record of the detector bench: amp_out rises 70 mV each 0.1 us from 1.1 V, light crosses half the supply midway between 0.3 and 0.4 us and over a third of the way from 0.6 to 0.7 us, so the levels are 1.345 V and 1.5433 V and the gap is 198.3 mV.
+
+`flow_report.log` holds the lines of one corner's flow/report.tcl log that the flow bench reads (the slacks, cells, area and power table at ff_100C_1v95), taken from a run of `python3 -m tia.flow`; the test reads its figures back and fails it when a line is missing or an error line is added.
+
+`fingers.spice` is a small extracted netlist for tia/merge_fingers.py: three fingers of one device (one drawn the other way round), a tied dummy, a device of another length, a resistor and two wiring capacitors.
