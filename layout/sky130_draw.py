@@ -23,6 +23,7 @@ TRACK_WIDTH = 0.4
 STUB_WIDTH = 0.3            # metal3 drops and metal1 rises
 STUB_CLEARANCE = 0.7        # centre to centre between metal3 drops of different nets
 JOG = 1.5                   # reach of an m2 jog beside a device, to find room for its drop
+NARROW_W = 0.9              # finger width under which the straps would reach the gate pads
 
 LAYERS = {"diff": (65, 20), "poly": (66, 20), "li": (67, 20), "m1": (68, 20), "m3": (70, 20), "m4": (71, 20)}
 
@@ -295,6 +296,8 @@ def mos_stripes(plan, mos):
 
 def wire_mos(plan, mos, track_y):
     """Strap a multi-finger MOS and drop its terminals to their tracks; returns its gate pad."""
+    if mos.width < NARROW_W:
+        return wire_narrow(plan, mos, track_y)
     draw = plan.draw
     stripes, roles, diff = mos_stripes(plan, mos)
     yc = diff.yc
@@ -389,7 +392,7 @@ def wire_gate(plan, mos, track_y, stripes, diff):
 
 
 def wire_narrow(plan, mos, track_y):
-    """Wire a one-finger MOS too narrow for wire_mos's straps (under about 0.9 um).
+    """Wire a one-finger MOS narrower than NARROW_W; returns its gate pad.
 
     wire_mos's strap vias would touch the gate pads there, so each stripe gets
     a bare via1 at its middle and leaves on m2 outwards, source to the left
@@ -425,6 +428,7 @@ def wire_narrow(plan, mos, track_y):
 
     ring_bottom, _ = ring_sides(plan.shapes(mos.name, "li"))
     wire_ring(plan, ring_bottom, mos.body, track_y)
+    return Box(x - 0.18, gate_y - 0.18, x + 0.18, gate_y + 0.18)
 
 
 def wire_ring(plan, side, net, track_y):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from sky130_draw import (Floorplan, Mos, draw_tracks, mos_calls, run, snap, unit_columns,  # noqa: E402
-                         wire_array, wire_mos, wire_narrow)
+                         wire_array, wire_mos)
 
 # Sizes: keep each line equal to cells/tia_bias.spice (MOS w here is one finger)
 BETA_W = 2.7                # xm1 and the four xm2 copies
@@ -31,7 +31,6 @@ TRACKS = ["vss", "wide_source", "line_n", "line_p", "vgs_copy", "follow_gate", "
           "kick_tail", "power_down", "active", "header_gate", "bias_n", "cascode_p", "mirror_out",
           "track_p", "cascode_top", "vdd_switched", "vdd"]
 
-NARROW_W = 0.9              # under this, wire_mos's straps reach the gate pads
 DEVICE_GAP = 2.2            # room for facing m2 jogs of two neighbours
 ROW_CLEARANCE = 2.7         # device edge to the nearest track
 
@@ -146,7 +145,7 @@ def build(cells):
     # the array's drops have fixed places, so they go first
     wire_array(plan, "array", unit_columns(resistor_strings(), RESISTOR_DUMMIES), resistor_strings(), track_y)
     for mos in bottom_row() + top_row():
-        (wire_narrow if mos.width < NARROW_W else wire_mos)(plan, mos, track_y)
+        wire_mos(plan, mos, track_y)
 
     left = plan.extent().x0
     draw_tracks(plan, track_y, PORTS + LABELLED, left)

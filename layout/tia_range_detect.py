@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from sky130_draw import (TRACK_PITCH, Box, Floorplan, Mos, draw_tracks, mos_calls, run, snap,  # noqa: E402
-                         unit_columns, wire_array, wire_mos, wire_narrow, wire_ring)
+                         unit_columns, wire_array, wire_mos, wire_ring)
 
 # Sizes: keep each line equal to cells/tia_range_detect.spice
 UNIT_L = 3.2                # res_high_po unit, w = 1.41 (sky130_fd_pr__res_high_po_1p41)
@@ -30,7 +30,6 @@ TRACKS = ["string7", "vss", "string_top", "over_level", "vgs_copy", "light_level
           "over_tail", "over_tail_sink", "over_diode", "over_stage1", "over_stage2", "over_sink", "over",
           "vdd", "amp_out"]
 
-NARROW_W = 0.9              # under this, wire_mos's straps reach the gate pads
 DEVICE_GAP = 3.5
 
 
@@ -195,9 +194,7 @@ def build(cells):
 
     wire_array(plan, "array", unit_columns(resistor_strings(), RESISTOR_DUMMIES), resistor_strings(), track_y)
     for device in row():
-        if isinstance(device, Mos) and device.width < NARROW_W:
-            wire_narrow(plan, device, track_y)
-        elif isinstance(device, Mos):
+        if isinstance(device, Mos):
             wire_mos(plan, device, track_y)
         else:
             wire_pair(plan, device, track_y)

@@ -63,6 +63,8 @@ def merge(lines):
             groups[key] = {"name": name, "drain": drain, "source": source, "members": []}
             out.append(key)
         groups[key]["members"].append((drain, parameters))
+    if not groups:
+        raise NetlistError("no MOS device found")
 
     merged = []
     for item in out:
@@ -96,8 +98,6 @@ def main(argv=None):
         lines = args.netlist.read_text().splitlines()
         if any(line.startswith("+") for line in lines):
             raise NetlistError("continuation lines are not read")
-        if not any(parse_device(line) for line in lines):
-            raise NetlistError("no MOS device found")
         merged = merge(lines)
     except (OSError, NetlistError) as error:
         print(f"{args.netlist}: {error}", file=sys.stderr)
