@@ -462,3 +462,30 @@ devices for the core, the bias and the buffer, with every wiring capacitor
 kept. signoff matches them against the schematic and Magic's capacitance.
 The dc bench at tt reads the same figures to five digits on both, and the
 step bench's overshoot moves from 0.444 to 0.434 % in the high range.
+
+First flow runs stopped early
+-----------------------------
+
+Two slips stopped the first runs of the controller's flow. slang refused
+the clock gate's instance name ``cell``, a SystemVerilog keyword; it is now
+``icg``. With MAX_ROUTING_LAYER at met3 the platform's global routing script
+asked for clock layers above the top signal layer (ODB-0137), so the top
+signal layer is met4; met5 stays free.
+
+Six flows in one folder
+-----------------------
+
+signoff runs a command bench at every corner, no_corners or not, so the
+flow bench's first whole run started six flows at once in build/flow, and
+each deleted the others' results (a missing 1_1_yosys_canonicalize.rtlil).
+Under signoff each run now has its own WORK_HOME in its run folder.
+
+Layout faults stopped at the extraction
+---------------------------------------
+
+With the leaves' layout scripts patched, ``make extracted`` in the fault's
+copy failed, because signoff extract matches a layout against its schematic
+before it writes a netlist, and signoff counts a failed build as no catch.
+In signoff/tia.toml the three layout faults are now given as that command
+with the mismatch it must report, and each block's own configuration
+catches the same patch by LVS.
