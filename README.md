@@ -210,7 +210,7 @@ writes the pictures below from the built GDS.
 
 Areas and wiring capacitances are the LVS and extraction figures
 (CELL.area_um2, CELL.wiring_fF) and the rows are on the extracted layouts,
-all from the configurations' runs in `make check` at commit e655667; the
+all from the configurations' runs in `make check` at commit b68cda1; the
 controller's figures come from its flow (section "Range controller"). The
 leaves add up to 20 330 um2 before the wiring between them. Each
 configuration runs DRC in KLayout and Magic, LVS, extraction (capacitance
@@ -380,7 +380,7 @@ the routed design back with flow/report.tcl at one Liberty corner a session
 (ss_100C_1v60 and ff_n40C_1v95 for timing, ff_100C_1v95 for power), and runs
 the controller's testbench on the synthesised netlist (1_2_yosys.v) and the
 routed one (6_final.v) with the kit's cell models in Icarus. From the flow
-bench of `make check` at commit e655667:
+bench of `make check` at commit b68cda1:
 
 | figure | value | source |
 |---|---|---|
