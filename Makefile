@@ -56,6 +56,7 @@ check: extracted logic
 
 prbs:
 	$(PYTHON) -m tia.prbs > benches/prbs7.inc
+	$(PYTHON) -m tia.prbs --start 1e-09 > benches/steps/prbs7.inc
 
 # PRBS15 eye of the model at every corner and range, kept in runs/eye.csv.
 # Too long for CI. The recorder runs even when the model bench fails, so the
@@ -69,27 +70,39 @@ eye: extracted logic
 	[ $$bench -eq 0 ] && [ $$record -eq 0 ]
 
 # Every drawn block, rebuilt from its script in layout/ on every call;
-# layout/sky130_draw.py is the helper module that the scripts share
-LAYOUT_SCRIPTS := $(filter-out layout/sky130_draw.py,$(wildcard layout/*.py))
+# layout/sky130_draw.py is the helper module that the scripts share. The
+# macro (layout/tia.py) places the leaves and the controller's routed layout,
+# so it comes last, after the flow whenever the controller's sources changed.
+LEAF_SCRIPTS := layout/tia_amp.py layout/tia_buffer.py layout/tia_bias.py layout/tia_clamp.py layout/tia_range_detect.py
+FLOW_RESULTS := build/flow/results/sky130hd/tia_range_ctrl/base
+FLOW_SOURCES := logic/tia_range_ctrl.sv $(wildcard flow/*)
 
-layout:
-	@for script in $(LAYOUT_SCRIPTS); do $(PYTHON) $$script || exit 1; done
+layout: $(FLOW_RESULTS)/6_final.def
+	@for script in $(LEAF_SCRIPTS); do $(PYTHON) $$script || exit 1; done
+	$(PYTHON) layout/tia.py
 
-# The drawn leaves as signoff/tia.toml simulates them: Magic's extraction of
-# each (signoff extract on the block's own configuration) with its parallel
-# fingers merged, build/extracted/CELL.merged.spice.
+$(FLOW_RESULTS)/6_final.def: $(FLOW_SOURCES)
+	$(PYTHON) -m tia.flow
+
+# The drawn leaves and the macro as signoff/tia.toml simulates them: Magic's
+# extraction of each (signoff extract on the block's own configuration, the
+# macro's on tia_top.toml) with its parallel fingers merged,
+# build/extracted/CELL.merged.spice, and the macro's wiring between leaves as
+# loads for the benches that keep the leaves (build/extracted/macro_loads.inc).
 DRAWN := tia_amp tia_buffer tia_bias tia_clamp tia_range_detect
 
 extracted: layout
-	@for cell in $(DRAWN); do \
-		signoff extract signoff/$$cell.toml $$cell > build/extracted.$$cell.log 2>&1 \
+	@for cell in $(DRAWN) tia; do \
+		config=signoff/$$cell.toml; [ $$cell = tia ] && config=signoff/tia_top.toml; \
+		signoff extract $$config $$cell > build/extracted.$$cell.log 2>&1 \
 			|| { cat build/extracted.$$cell.log; exit 1; }; \
 		[ -f build/extracted/$$cell.spice ] || { echo "signoff extract wrote no build/extracted/$$cell.spice"; exit 1; }; \
 		$(PYTHON) -m tia.merge_fingers build/extracted/$$cell.spice build/extracted/$$cell.merged.spice || exit 1; \
 	done
+	$(PYTHON) -m tia.wiring --macro build/extracted/tia.spice --loads build/extracted/macro_loads.inc
 
 layout-png:
-	@for script in $(LAYOUT_SCRIPTS); do \
+	@for script in $(LEAF_SCRIPTS) layout/tia.py; do \
 		$(PYTHON) $$script --png doc/$$(basename $$script .py)_layout.png || exit 1; done
 
 # Datasheet plots from the last whole run (make signoff), named on every plot
@@ -113,7 +126,7 @@ clean:
 # controller's testbench in Icarus in $SIGNOFF_DIR (build/logic when unset)
 # and fails when either step fails or no failures line is printed.
 VLNGGEN := $(dir $(shell command -v ngspice))../share/ngspice/scripts/vlnggen
-.PHONY: logic logic-test flow
+.PHONY: logic logic-test flow ctrl-netlist
 
 logic:
 	@rm -rf build/logic/cosim && mkdir -p build/logic/cosim
@@ -132,8 +145,13 @@ logic-test:
 	if [ "$$(grep -Ec '^failures = [0-9]+$$' "$$dir/tia_range_ctrl_tb.log")" != 1 ]; then \
 		echo "tia_range_ctrl_tb printed no single failures line"; exit 1; fi
 # flow takes the controller through OpenROAD-flow-scripts into build/flow
-# and prints its timing, checks, area and power (tia/flow.py).
+# and prints its timing, checks, area and power (tia/flow.py). ctrl-netlist
+# does the same and writes the routed netlist as SPICE into
+# cells/tia_range_ctrl.spice, the controller's schematic, which is committed.
 flow:
 	$(PYTHON) -m tia.flow
+
+ctrl-netlist:
+	$(PYTHON) -m tia.flow --netlist cells/tia_range_ctrl.spice
 
 # End of range controller

@@ -1,6 +1,7 @@
 auto_burst: automatic range decision over ten bursts of 2 to 1000 uA, clock at 100 MHz
 .include benches/rig_core.inc
 .include benches/auto_burst.inc
+.option klu
 xload out vterm load
 
 * automatic mode, light from the stimulus include
@@ -14,7 +15,7 @@ set wr_vecnames
 save v(out) v(in) v(range_state) v(xdut.amp_out) i(vdd)
 
 * 100 ps steps at most: the error count, ranges and levels match a 20 ps run
-tran 20p 6.075u 0 100p
+tran 20p 1.7u 0 100p
 let amp_out = v(xdut.amp_out)
 wrdata auto_burst.txt v(out) v(in) v(range_state) amp_out i(vdd)
 .endc

@@ -1,6 +1,7 @@
 burst: power-down release, then a 400 Mb/s PRBS7 burst in each range
 .include benches/rig.inc
 .include benches/prbs7.inc
+.option klu
 xload out vterm load
 
 * 20 uA peak in the high range, 200 uA in the low range
@@ -15,12 +16,13 @@ set wr_singlescale
 set wr_vecnames
 save v(out)
 
-tran 5p 460n
+* 40 ps steps at most; the steps bench runs a burst down to 2 ps
+tran 5p 460n 0 40p
 wrdata burst_high.txt v(out)
 
 alterparam range=1
 reset
-tran 5p 460n
+tran 5p 460n 0 40p
 wrdata burst_low.txt v(out)
 .endc
 .end

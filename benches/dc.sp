@@ -1,5 +1,6 @@
 dc: operating point from the end of a transient, no photocurrent
 .include benches/leaves.inc
+.option klu
 * global loop closed; buffer supplies through ammeters
 vclose feedback in 0
 vfollower vdd vdd_buf 0

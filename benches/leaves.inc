@@ -17,14 +17,9 @@ xbias bias_n power_down vdd 0 tia_bias
 xclamp clamp_in vdd 0 tia_clamp
 vclamp in clamp_in 0
 xdetect amp_out light over detect_enable bias_n vdd 0 tia_range_detect
-* wire-load estimates, as in the top cell
-cw_in in 0 1.5f
-cw_amp_out amp_out 0 15f
-cw_out out 0 15f
-cw_bias bias_n 0 30f
-cw_light light 0 10f
-cw_over over 0 10f
-cw_detect_enable detect_enable 0 10f
+* the macro's wiring between the leaves, from its extraction (make extracted)
+.include build/extracted/macro_loads.inc
+xwiring in amp_out out bias_n power_down range_low light over detect_enable macro_loads
 xload out vterm load
 
 * control pins through 500 ohm

@@ -1,5 +1,6 @@
 powerdown: supply current with power_down asserted
 .include benches/rig.inc
+.option klu
 xload out vterm load
 
 iph cath junction dc 0

@@ -6,7 +6,8 @@
 .include benches/frontend.inc
 .include cells/tia.spice
 
-* the range controller's logic, built by `make logic`
+* the d_cosim core of the controller's quick view (cells/tia_range_ctrl_cosim.spice),
+* built by `make logic`; the routed netlist leaves it unused
 .model tia_range_ctrl_logic d_cosim simulation="$ROOT/build/logic/tia_range_ctrl.so" delay=10p
 
 vdd vdd 0 {vdd}

@@ -1,5 +1,6 @@
 * startup: bias reference and sink after slow and fast supply ramps and a power-down release
 
+.option klu
 .param steady=0 ramp=10u pd_level=0 release=20n
 
 vsupply vdd 0 pwl(0 {vdd*steady} {ramp} {vdd})

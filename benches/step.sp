@@ -1,5 +1,6 @@
 step: photocurrent step response in both ranges
 .include benches/rig.inc
+.option klu
 xload out vterm load
 
 * 20 uA step in the high range, 100 uA in the low range, 50 ps edges
@@ -14,12 +15,12 @@ set wr_singlescale
 set wr_vecnames
 save v(out)
 
-tran 5p 60n
+tran 5p 60n 0 10p
 wrdata step_high.txt v(out)
 
 alterparam range=1
 reset
-tran 5p 60n
+tran 5p 60n 0 10p
 wrdata step_low.txt v(out)
 .endc
 .end

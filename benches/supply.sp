@@ -1,5 +1,6 @@
 supply: active supply current, high range, no photocurrent
 .include benches/rig.inc
+.option klu
 xload out vterm load
 
 iph cath junction dc 0

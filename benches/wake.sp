@@ -1,5 +1,6 @@
 wake: power-down release with 50 uA present, high range
 .include benches/rig.inc
+.option klu
 xload out vterm load
 
 * pdsel=0 is the reference run that never powers down
@@ -13,12 +14,13 @@ set wr_singlescale
 set wr_vecnames
 save v(out)
 
-tran 20p 1u
+* the step control, not the 200 ps bound, sets the steps around the release
+tran 20p 1u 0 200p
 wrdata wake.txt v(out)
 
 alterparam pdsel=0
 reset
-tran 20p 1u
+tran 20p 1u 0 200p
 wrdata wake_ref.txt v(out)
 .endc
 .end

@@ -489,3 +489,45 @@ before it writes a netlist, and signoff counts a failed build as no catch.
 In signoff/tia.toml the three layout faults are now given as that command
 with the mismatch it must report, and each block's own configuration
 catches the same patch by LVS.
+
+Kit delay cells fail Magic's rules
+----------------------------------
+
+The macro's first DRC found licon.8a (poly overlap of a poly contact) in
+the controller at the positions of sky130_fd_sc_hd__clkdlybuf4s15_1, which
+the flow had used as port and hold buffers. The kit's cell itself breaks
+Magic's full rules, so flow/config.mk lists the clkdlybuf4s15 cells as
+DONT_USE_CELLS and the flow picks other buffers.
+
+The buffer's supply lost its via3
+---------------------------------
+
+The macro's first LVS found the output follower's drain on a net of its
+own. The via array on the buffer's vdd bus stopped at metal3 while the
+metal4 pad and the via4 array to the metal5 strap sat above it. The array
+now runs from metal2 to metal4 on both supply buses.
+
+Via stacks under the metal3 minimum area
+----------------------------------------
+
+A via2 and a via3 stacked at one point leave a metal3 pad of 0.38 um square
+(0.14 um2), under met3.6's 0.24 um2. Every stack through metal3 now gets a
+0.5 um pad of its own.
+
+Controller nets over 20 fF
+--------------------------
+
+With the controller's four outputs and inputs run at the least pitch, the
+macro's extraction gave 31.6 fF on range_sel, 26.0 fF on over and 23.6 fF on
+detect_enable, where the floorplan allows 20 fF. Coupling to the
+neighbouring control nets made half of it (11.3 fF between over and
+detect_enable). The long parallel runs now keep 1.2 um or more, and
+range_sel leaves the controller from a pin on its bottom edge straight above
+the core's right end instead of its left edge, which halves its route. The
+extraction now gives 18.3, 19.4 and 19.4 fF.
+
+Magic prints large perimeters with a scale suffix
+-------------------------------------------------
+
+tia.merge_fingers stopped on the macro's extraction at ``ps=1.17724k``, the
+perimeter of a long dummy. It now reads SPICE scale suffixes.

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed against the specification before design work, by
 working concrete cases through it at the worst corners. Its automatic range
 decision was read against the specification and the built circuit by one
-reader before that mode was designed (findings A1 to A4). The findings, the
+reader before that mode was designed (findings A1 to A4), and the plan of
+the macro before it was assembled (M1 to M5). The findings, the
 fixes taken and the test or run that covers each are below. Severity is
 "blocking" where a binding row would fail and "minor" where a row still
 holds. "Not yet run" means the covering test is still to be built and the
@@ -191,10 +192,63 @@ item stands in signoff/pending.
        an ideal source with an ideal delay between analog blocks, and the
        comparators would drive an unloaded bridge.
      - blocking
-     - tia_range_ctrl holds the bridges inside the logic. Every input passes
-       two transistor inverters before its bridge, and every output bridge
-       drives the first gate of a transistor buffer (2 um / 4 um last stage
-       on range_sel and range_state). Each comparator ends in an inverter
-       that drives one of those input buffers.
-     - cells/tia_range_ctrl.spice, read device by device; every bench
-       instantiates the top through it (benches/rig_core.inc).
+     - First the bridges sat inside the logic behind transistor buffers.
+       Now the controller is its routed standard cells (M1), so no bridge
+       stays in a bench that a row reads; the flow sizes range_sel's and
+       range_state's drivers for 35 and 50 fF within 200 ps.
+     - tia_top's LVS; the flow bench's limit_violations; every bench that
+       instantiates the top runs on the macro's extraction.
+   * - M1
+     - LVS of the macro against the synthesised netlist or the d_cosim view
+       fails, because the flow adds port buffers, a clock tree and repair
+       buffers.
+     - blocking
+     - The controller's schematic is its routed netlist, 6_final with power
+       pins written as SPICE by Yosys (cells/tia_range_ctrl.spice, made by
+       ``make ctrl-netlist``), in every configuration. The d_cosim view is
+       kept as cells/tia_range_ctrl_cosim.spice for quick runs.
+     - tia_top's LVS of the macro (signoff/tia_top.toml); the flow bench's
+       routed_failures (the testbench on 6_final.v) and netlist_stale (the
+       committed netlist equals the one the flow writes now).
+   * - M2
+     - The flow places the die and pins after a trial placement, so a change
+       of RTL or SDC moves the pins that the macro's wires reach.
+     - blocking
+     - DIE_AREA, CORE_AREA and flow/pins.tcl fix them. layout/tia.py holds
+       the pin centres it is drawn to and reads the routed DEF, and stops on
+       any pin or die that differs.
+     - tests/test_macro_pins.py (a pin moved in a copy of the DEF stops the
+       build); tia_top's DRC and LVS.
+   * - M3
+     - The macro has no loop break, no separate buffer supplies and no
+       detect_enable pin, and extraction renames the devices that a bench
+       might probe.
+     - blocking
+     - loop, dc, trip, threshold, startup and the model's block decks keep
+       the extracted leaves, with the macro's wiring between them from its
+       extraction as loads (build/extracted/macro_loads.inc, written by
+       ``python3 -m tia.wiring``). startup reads the bias reference through a
+       bench-side copy of its device on the labelled net line_n. The README
+       names the view of every row.
+     - model_agreement and startup at every corner in the whole run; the
+       startup_open fault.
+   * - M4
+     - Every port of tia_amp is on its left edge, so a buffer above or to the
+       right gets a long amp_out or a crossing of the in and feedback join.
+     - blocking for bw_high
+     - tia_amp has a second amp_out exit on its top edge just right of M1's
+       gate strap, the buffer sits right above it and the detector above
+       the buffer; the ports trapped between in and feedback also leave from
+       the core's right edge.
+     - tia_top's wiring bench (macro_amp_out_wiring, at most 20 fF added;
+       macro_in_wiring, at most 5 fF); bw_high on the macro in the whole run.
+   * - M5
+     - The controller's routed cells multiply the cost of a time step, so
+       the transient benches would take most of CI's time.
+     - blocking for CI
+     - KLU on every transient deck (never on .noise), explicit maximum steps
+       (40 ps for the burst, 200 ps for wake), and automatic plans of one
+       burst a peak with both light delays and a 32-bit payload. The steps
+       bench runs the burst down to a 2 ps step instead.
+     - The CI time line and each bench's time in the README, from the
+       run's logs.

@@ -59,20 +59,44 @@ def views(folder):
     return "; ".join(parts)
 
 
-# Benches that simulate no transistor netlist of the run
+# Benches that simulate no deck of their own on the top cell
 BENCH_VIEWS = {
     "logic": "RTL",
     "flow": "routed controller",
-    "model": "model of the extracted leaves",
+    "model": "model of the extracted leaves and macro",
+    "steps": "extracted macro",
 }
 
 
 ROW_VIEWS = {"flow_synth_failures": "synthesised controller"}
 
+MACRO_RIGS = ("benches/rig.inc", "benches/rig_core.inc")
 
-def row_view(row, leaves):
+
+def deck_includes(path):
+    """Every file a deck includes, its includes' includes too."""
+    found = []
+    for line in (ROOT / path).read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and (ROOT / words[1]).is_file():
+            found += [words[1]] + deck_includes(words[1])
+    return found
+
+
+def bench_views(config, leaves):
+    """Each deck bench's view: the macro where it instantiates the top cell, else the leaves."""
+    found = {}
+    for bench in config.get("bench", []):
+        if "deck" in bench:
+            on_macro = leaves != "schematic" and any(rig in deck_includes(bench["deck"]) for rig in MACRO_RIGS)
+            found[bench["name"]] = "extracted macro" if on_macro else leaves
+    return found
+
+
+def row_view(row, leaves, decks=None):
     """What a row's figure was taken from."""
-    return ROW_VIEWS.get(row["name"], BENCH_VIEWS.get(row["figure"].split(".")[0], leaves))
+    bench = row["figure"].split(".")[0]
+    return ROW_VIEWS.get(row["name"], BENCH_VIEWS.get(bench, (decks or {}).get(bench, leaves)))
 
 
 def read_values(path, values):
@@ -142,6 +166,7 @@ def main():
 
     drawn = [f.stem for f in Path(args.netlists).glob("*.spice") if not f.stem.endswith(".schematic")]
     leaves = "extracted leaves" if drawn else "schematic"
+    decks = bench_views(config, leaves)
     head = ["row", "limit", "unit", "tt", "worst corner"]
     if schematic is not None:
         head += ["tt, schematic", "worst, schematic"]
@@ -159,7 +184,7 @@ def main():
             status = "met" if not failing else "unmet"
             if row.get("stretch"):
                 status = f"stretch, {status}" if ("min" in row or "max" in row) else "reported"
-        print("| " + " | ".join(cells + [row_view(row, leaves), status]) + " |")
+        print("| " + " | ".join(cells + [row_view(row, leaves, decks), status]) + " |")
     print()
     print(f"Figures from {args.run}, with {view}.")
     if schematic is not None:

@@ -23,6 +23,15 @@ export FOOTPRINT_TCL = $(TIA_ROOT)/flow/pins.tcl
 export PDN_TCL = $(TIA_ROOT)/flow/pdn.tcl
 export MAX_ROUTING_LAYER = met4
 
+# The port buffers may be resized to any buffer, because the platform's
+# footprint match keeps the delay buffer that buffer_ports picks, which cannot
+# drive range_sel's 35 fF in 200 ps.
+override export MATCH_CELL_FOOTPRINT = 0
+
+# Magic's full rules find licon.8a errors inside the kit's clkdlybuf4s15
+# cells, which the macro's DRC runs on, so the flow leaves them out
+export DONT_USE_CELLS = sky130_fd_sc_hd__clkdlybuf4s15_1 sky130_fd_sc_hd__clkdlybuf4s15_2
+
 # Timing repair after the tree, on both corners
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(TIA_ROOT)/flow/post_cts.tcl

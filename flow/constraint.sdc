@@ -19,6 +19,13 @@ set_load 0.035 [get_ports range_sel]
 set_load 0.05 [get_ports range_state]
 set_load 0.01 [get_ports detect_enable]
 
+# Drivers
+# range_sel must switch tia_amp's range in 200 ps and range_state gets the
+# same edge. flow/post_cts.tcl sizes the drivers of these ports to the limit.
+set driven_ports [get_ports {range_sel range_state}]
+set driven_transition 0.2
+set_max_transition $driven_transition $driven_ports
+
 # 5 % derate, early and late
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05

@@ -294,8 +294,10 @@ def mos_stripes(plan, mos):
     return stripes, roles, diff
 
 
-def wire_mos(plan, mos, track_y):
-    """Strap a multi-finger MOS and drop its terminals to their tracks; returns its gate pad."""
+def wire_mos(plan, mos, track_y, jog=JOG):
+    """Strap a multi-finger MOS and drop its terminals to their tracks; returns its gate pad.
+
+    jog bounds how far a source, drain or gate jog may reach past its stripes."""
     if mos.width < NARROW_W:
         return wire_narrow(plan, mos, track_y)
     draw = plan.draw
@@ -317,13 +319,13 @@ def wire_mos(plan, mos, track_y):
             y = strap_y[roles[i]]
             draw.rect("m1", stripes[i].xc, y - 0.18, stripes[i + 1].xc, y + 0.18)
 
-    gate = wire_gate(plan, mos, track_y, stripes, diff)
+    gate = wire_gate(plan, mos, track_y, stripes, diff, jog)
 
     # source and drain drops, from a strap stretched sideways where the stripes are taken
     for role, net in (("S", mos.source), ("D", mos.drain)):
         xs = [stripe.xc for stripe, r in zip(stripes, roles) if r == role]
         y = strap_y[role]
-        x = draw.free_x(net, min(xs) - JOG, max(xs) + JOG, y, track_y[net],
+        x = draw.free_x(net, min(xs) - jog, max(xs) + jog, y, track_y[net],
                         prefer=min(xs) if role == "S" else max(xs))
         draw.rect("m2", min(x, min(xs)) - 0.18, y - 0.18, max(x, max(xs)) + 0.18, y + 0.18)
         draw.drop(net, x, y, track_y[net])
@@ -333,7 +335,7 @@ def wire_mos(plan, mos, track_y):
     return gate
 
 
-def wire_gate(plan, mos, track_y, stripes, diff):
+def wire_gate(plan, mos, track_y, stripes, diff, jog=JOG):
     """Join a MOS's working gates, tie its dummy gates to the ring and drop the gate to its track.
 
     Returns the gate's via pad."""
@@ -385,7 +387,7 @@ def wire_gate(plan, mos, track_y, stripes, diff):
     draw.rect("m1", x - 0.18, bar.y0, x + 0.18, gate_y)
     draw.via1(x, gate_y)
     if mos.gate in track_y:
-        drop = draw.free_x(mos.gate, bar.x0 - JOG, bar.x1 + JOG, gate_y, track_y[mos.gate], prefer=x)
+        drop = draw.free_x(mos.gate, bar.x0 - jog, bar.x1 + jog, gate_y, track_y[mos.gate], prefer=x)
         draw.rect("m2", min(x, drop) - 0.18, gate_y - 0.18, max(x, drop) + 0.18, gate_y + 0.18)
         draw.drop(mos.gate, drop, gate_y, track_y[mos.gate])
     return Box(x - 0.18, gate_y - 0.18, x + 0.18, gate_y + 0.18)
@@ -528,6 +530,19 @@ def unit_columns(strings, dummies=1):
     for name, _, _, units in strings:
         columns += [(name, i) for i in range(units)]
     return columns + [("dummy", 0)] * dummies
+
+
+def drawn_extent(plan):
+    """Bounding box of the placed cells and every rect drawn so far.
+
+    Wider than plan.extent() where a jog or a drop leaves a cell's box."""
+    box = plan.extent()
+    for command in plan.draw.commands:
+        words = command.split()
+        if words[0] == "rect":
+            x0, y0, x1, y1 = (float(v) for v in words[2:6])
+            box = Box(min(box.x0, x0), min(box.y0, y0), max(box.x1, x1), max(box.y1, y1))
+    return box
 
 
 def draw_tracks(plan, track_y, ported, left):

@@ -5,8 +5,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from sky130_draw import (TRACK_PITCH, Box, Floorplan, Mos, draw_tracks, mos_calls, run, snap, wire_array,  # noqa: E402
-                         wire_mos, wire_ring)
+from sky130_draw import (TRACK_PITCH, TRACK_WIDTH, Box, Floorplan, Mos, draw_tracks, drawn_extent, mos_calls,  # noqa: E402
+                         mos_stripes, run, snap, wire_array, wire_mos, wire_ring)
 
 # Sizes: keep each line equal to cells/tia_amp.spice and cells/tia_range_switch.spice
 FINGER_W = 5.0              # finger width of M1, M2 and the range switches
@@ -37,6 +37,9 @@ MIM_L = 7.0
 LEAD_MIM_W = 5.5            # low-range lead capacitor across the branch unit
 
 PORTS = ["in", "feedback", "amp_out", "range_low", "power_down", "vdd", "vss"]
+# in and feedback are joined at the left edge, so the ports between them
+# leave from the right edge too
+RIGHT_PORTS = ["vss", "range_low", "power_down", "vdd"]
 LABELLED = ["d1", "s2"]
 
 # Channel tracks from the resistor array up to the devices. feedback sits
@@ -46,6 +49,8 @@ TRACKS = ["feedback", "rf1_tail", "s2", "vss", "h1", "h2", "amp_out", "branch", 
 
 DEVICE_GAP = 3.5
 DNW_MARGIN = 1.7            # M2 guard ring to the deep n-well box edge
+EXIT_WIDTH = 0.4            # top amp_out exit on metal3
+EXIT_CLEARANCE = 0.5        # M1's gate bar to the top exit
 
 
 # Devices
@@ -169,12 +174,47 @@ def build(cells):
     # tracks, from the left edge for ports
     left = plan.extent().x0
     draw_tracks(plan, track_y, PORTS + LABELLED, left)
+    right = drawn_extent(plan).x1
+    for net in RIGHT_PORTS:
+        y = track_y[net]
+        end = max(x for x, _ in draw.taps[net])
+        draw.rect("m2", end, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)
+        draw.label(net, "metal2", right - 1.0, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)
 
     # input: from M1's gate riser out to the left edge on m2, away from every track
     gate = gates["xm1"]
     draw.rect("m2", left - 1.0, gate.y0, gate.x1, gate.y1)
     draw.label("in", "metal2", left - 1.0, gate.y0, left, gate.y1)
+
+    # the kit's deep n-well ring reaches 0.4 um past the box, and is the block's top
+    top_exit(plan, mos["xm2"], top_exit_x(plan), dnw.y1 + 0.4)
     return plan
+
+
+def top_exit_x(plan):
+    """Left end of the top amp_out exit, just right of M1's gate bar."""
+    diff = max(plan.shapes("xm1", "diff"), key=lambda s: (s.x1 - s.x0) * (s.y1 - s.y0))
+    pads = [s for s in plan.shapes("xm1", "m1") if s.y0 > diff.y1]
+    return max(s.x1 for s in pads) + EXIT_CLEARANCE
+
+
+def top_exit(plan, m2, x_exit, top):
+    """Second amp_out exit on the top edge, for the blocks placed above the core.
+
+    It rises on metal3 from M2's drain strap, the amp_out metal nearest the
+    top edge, and runs left along that edge to x_exit. Every um of it loads
+    amp_out, so it stays EXIT_WIDTH wide and as short as the drain allows."""
+    draw = plan.draw
+    stripes, roles, diff = mos_stripes(plan, m2)
+    drains = [stripe.xc for stripe, role in zip(stripes, roles) if role == "D"]
+    y = diff.yc + max(m2.width / 4, 0.27)
+    top = snap(max(top, drawn_extent(plan).y1))
+    half = EXIT_WIDTH / 2
+    x = draw.free_x("amp_out", min(drains), max(drains), y, top, prefer=min(drains))
+    draw.via2(x, y)
+    draw.rect("m3", x - half, y, x + half, top)
+    draw.rect("m3", x_exit, top - EXIT_WIDTH, x + half, top)
+    draw.label("amp_out", "metal3", x_exit, top - EXIT_WIDTH, x_exit + EXIT_WIDTH, top)
 
 
 if __name__ == "__main__":

@@ -5,8 +5,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from sky130_draw import (TRACK_PITCH, Box, Floorplan, Mos, draw_tracks, mos_calls, run, snap,  # noqa: E402
-                         unit_columns, wire_array, wire_mos, wire_ring)
+from sky130_draw import (TRACK_PITCH, Box, Floorplan, Mos, draw_tracks, drawn_extent, mos_calls, run,  # noqa: E402
+                         snap, unit_columns, wire_array, wire_mos, wire_ring)
 
 # Sizes: keep each line equal to cells/tia_range_detect.spice
 UNIT_L = 3.2                # res_high_po unit, w = 1.41 (sky130_fd_pr__res_high_po_1p41)
@@ -21,16 +21,20 @@ PAIR_L = 0.25
 PORTS = ["amp_out", "light", "over", "enable", "bias_n", "vdd", "vss"]
 LABELLED = ["light_level", "over_level"]
 
-# Channel tracks from the resistor array up to the devices. string7 has the
-# most drops from the array and none from the devices, so it is lowest.
-TRACKS = ["string7", "vss", "string_top", "over_level", "vgs_copy", "light_level",
-          "follower_drain", "follow_gate", "source_gate", "source_sink",
-          "light_tail", "light_tail_sink", "light_diode", "light_stage1", "light_stage2", "light_sink", "light",
-          "bias_n", "enable",
-          "over_tail", "over_tail_sink", "over_diode", "over_stage1", "over_stage2", "over_sink", "over",
-          "vdd", "amp_out"]
+# Channel slots from the resistor array up to the devices, one net a slot
+# or two nets that share it side by side. The nets paired in a slot live at
+# opposite ends of the block (the comparators at the left, the replica and
+# the string at the right), and build() stops if their spans meet. amp_out
+# is the top slot, right under the input pairs.
+TRACKS = [("over_tail_sink", "vgs_copy"), ("over_sink", "string_top"), ("over_stage2", "string7"), "over",
+          "vss", "enable", "bias_n", "vdd", "over_tail", "over_diode", "over_stage1", "over_level", "light_level",
+          ("light_stage1", "follower_drain"), ("light_diode", "follow_gate"),
+          ("light_tail_sink", "source_gate"), ("light_tail", "source_sink"),
+          "light_stage2", "light_sink", "light", "amp_out"]
+SHARED_TRACK_GAP = 0.5      # between the ends of two tracks in one slot
 
-DEVICE_GAP = 3.5
+DEVICE_GAP = 1.5
+PAIR_GAP = 2.0             # between the input pairs, whose drops have fixed columns
 
 
 # Devices
@@ -66,11 +70,20 @@ def replica():
     ]
 
 
-def row():
-    """Devices left to right: light comparator, over comparator mirrored, replica.
+def top_row():
+    """Devices above the channel, left to right: both input pairs, the light comparator, the replica.
 
-    The two input pairs sit side by side, so the amp_out track stays short."""
-    return comparator("light") + comparator("over")[::-1] + replica()
+    The pairs sit side by side at the left edge, so amp_out stays short."""
+    return ["over_pair"] + comparator("light")[::-1] + replica()
+
+
+def bottom_row():
+    """Devices below the channel, left to right: the over comparator under its pair, then the string."""
+    return comparator("over")[::-1][1:] + ["array"]
+
+
+def row():
+    return top_row() + bottom_row()
 
 
 def mos_table():
@@ -169,43 +182,65 @@ def wire_pair(plan, name, track_y):
     wire_ring(plan, side_box, "vss", track_y)
 
 
+def name_of(device):
+    return device.name if isinstance(device, Mos) else device
+
+
+def check_shared_tracks(draw, track_y):
+    """Stop if two nets that share a slot would touch."""
+    for slot in (nets for nets in TRACKS if isinstance(nets, tuple)):
+        spans = sorted((min(x for x, _ in draw.taps[net]) - 0.25, max(x for x, _ in draw.taps[net]) + 0.25, net)
+                       for net in slot)
+        for (_, end, left), (start, _, right) in zip(spans, spans[1:]):
+            if start - end < SHARED_TRACK_GAP:
+                raise SystemExit(f"tracks {left} and {right} share y = {track_y[left]} and meet "
+                                 f"between x = {start} and {end}")
+
+
 def build(cells):
     plan = Floorplan(cells, generator_calls())
     draw = plan.draw
 
-    # resistor array at the bottom, channel above it, devices above the channel
+    # string at the bottom right, the over comparator left of it, channel
+    # above them, the pairs, light comparator and replica above the channel
     array = cells["array"].bbox
     array_top = array.y1 - array.y0
-    track_y = {net: snap(array_top + 1.2 + TRACK_PITCH * i) for i, net in enumerate(TRACKS)}
+    track_y = {}
+    for index, slot in enumerate(TRACKS):
+        for net in slot if isinstance(slot, tuple) else (slot,):
+            track_y[net] = snap(array_top + 1.2 + TRACK_PITCH * index)
     channel_top = max(track_y.values()) + 1.2
     row_y = channel_top + 1.5
 
     x = 0.0
-    for device in row():
-        name = device.name if isinstance(device, Mos) else device
-        box = cells[name].bbox
+    for device in top_row():
+        name = name_of(device)
         plan.place(name, x, row_y)
+        x += cells[name].bbox.x1 - cells[name].bbox.x0 + (PAIR_GAP if name == "over_pair" else DEVICE_GAP)
+
+    # the bottom row hangs from the array's top, so its gate drops stay short
+    x = 0.0
+    for device in bottom_row():
+        name = name_of(device)
+        box = cells[name].bbox
+        plan.place(name, x, array_top - (box.y1 - box.y0))
         x += box.x1 - box.x0 + DEVICE_GAP
 
-    # the array sits under the replica, whose nets it mostly serves
-    first, last = replica()[0].name, replica()[-1].name
-    middle = (plan.bbox(first).x0 + plan.bbox(last).x1) / 2
-    plan.place("array", snap(middle - (array.x1 - array.x0) / 2), 0)
-
+    # fixed drops first: the pairs' columns and the array's heads
+    for device in top_row():
+        if not isinstance(device, Mos):
+            wire_pair(plan, device, track_y)
     wire_array(plan, "array", unit_columns(resistor_strings(), RESISTOR_DUMMIES), resistor_strings(), track_y)
     for device in row():
         if isinstance(device, Mos):
             wire_mos(plan, device, track_y)
-        else:
-            wire_pair(plan, device, track_y)
 
-    # amp_out is labelled where its track starts, between the pairs, and not
-    # run out to the edge: every um of it loads the core's output
-    left = plan.extent().x0
-    draw_tracks(plan, track_y, [net for net in PORTS if net != "amp_out"] + LABELLED, left)
-    start = min(x for x, _ in draw.taps["amp_out"]) - 0.25
-    y = track_y["amp_out"]
-    draw.label("amp_out", "metal2", start, y - 0.2, start + 1.0, y + 0.2)
+    # ports and the level taps are labelled at the left edge, taken from the
+    # drawn metal because a jog may stick out of the first cell; amp_out only
+    # runs from there to the pairs
+    check_shared_tracks(draw, track_y)
+    left = drawn_extent(plan).x0
+    draw_tracks(plan, track_y, PORTS + LABELLED, left)
     return plan
 
 

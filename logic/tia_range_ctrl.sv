@@ -2,8 +2,9 @@
 // ignores the detector for at least 20 ns, waits for light, and then holds a
 // window of six clocks open in which over, however short, selects the low
 // range at once through a latch. At the window's end the range is locked until
-// the next power-down, the detector is switched off and the clock is gated,
-// while with auto_range at 0 range_sel simply follows range_low.
+// the next power-down, the detector is switched off and the clock is gated.
+// With auto_range at 0 range_sel simply follows range_low, and in power-down
+// and the manual mode the clock is held high at its receiver.
 module tia_range_ctrl (
   input  logic clk,
   input  logic power_down,
@@ -17,16 +18,19 @@ module tia_range_ctrl (
 );
 
   logic       hold;
+  logic       received_clock;
   logic       deciding;
   logic       gated_clock;
   logic [4:0] blanking;
   logic       blanking_done;
-  logic       light_seen;
   logic       window_open;
   logic [2:0] window_count;
   logic       locked;
-  logic       catch_low;
   logic [1:0] catch_sync;
+
+  // The latch outputs are nets, so that the testbench can force them.
+  wire        light_seen;
+  wire        catch_low;
 
   // Held clear in power-down and in the manual mode
   // hold comes from always_comb, which runs once at time zero after every
@@ -37,9 +41,21 @@ module tia_range_ctrl (
 
   assign deciding = !hold && !locked;
 
+  // Clock receiver
+  // We hold the clock high here, not low, so that a clock left running at the
+  // pin moves nothing inside and release never makes a rising edge of its own.
+  // The gated clock can then stay high through power-down, which is harmless
+  // because every flop and latch is held clear.
+  tia_clock_receiver clock_receiver (
+    .clk           (clk),
+    .power_down    (power_down),
+    .auto_range    (auto_range),
+    .received_clock(received_clock)
+  );
+
   // Clock gate
   tia_clock_gate clock_gate (
-    .clk        (clk),
+    .clk        (received_clock),
     .enable     (deciding),
     .gated_clock(gated_clock)
   );
@@ -101,6 +117,30 @@ module tia_range_ctrl (
   assign range_sel = auto_range ? (catch_low || catch_sync[1]) : range_low;
   assign range_state = range_sel;
   assign detect_enable = deciding;
+
+endmodule
+
+// Clock receiver, clk held high in power-down and in the manual mode
+// On the kit's cells clk goes straight into the NOR3 of an OR3, whose output
+// stays still while power_down is high or auto_range low. A gate that first
+// inverts clk would keep toggling inside.
+module tia_clock_receiver (
+  input  logic clk,
+  input  logic power_down,
+  input  logic auto_range,
+  output logic received_clock
+);
+
+`ifdef SKY130_CELLS
+  sky130_fd_sc_hd__or3b_1 gate (
+    .A  (clk),
+    .B  (power_down),
+    .C_N(auto_range),
+    .X  (received_clock)
+  );
+`else
+  assign received_clock = clk || power_down || !auto_range;
+`endif
 
 endmodule
 

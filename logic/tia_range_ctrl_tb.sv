@@ -148,28 +148,54 @@ module tia_range_ctrl_tb;
       #(t - $time);
   endtask
 
-  // Gated clock, seen through the hierarchy
-  // Synthesis flattens the clock gate, so on the gate-level netlist its output
-  // is the net that keeps the instance's name.
+  // Hold, as the pins give it
+  wire    hold = power_down || !auto_range;
+  longint hold_change = 0;
+  longint clk_rise = 0;
+
+  always @(hold)
+    hold_change = $time;
+
+  always @(posedge clk)
+    clk_rise = $time;
+
+  // Received and gated clocks, seen through the hierarchy
+  // Synthesis flattens the clock gate, so on the gate-level netlist its input
+  // and output are the nets that keep the instance's name.
   int     gated_edges = 0;
   longint gated_rise = 0;
+  bit     hold_in_pulse = 1'b1;
+  wire    received_clock;
   wire    gated_clock;
 
 `ifdef GATE_LEVEL
+  assign received_clock = dut.\clock_gate.clk ;
   assign gated_clock = dut.\clock_gate.gated_clock ;
 `else
+  assign received_clock = dut.received_clock;
   assign gated_clock = dut.gated_clock;
 `endif
+
+  // The received clock rises with clk or when hold is asserted, never at release.
+  always @(posedge received_clock)
+    check(hold !== 1'b0 || $time - clk_rise <= SETTLE, "received clock rose without clk");
+
+  // Every flop is held clear in hold, so the gated clock may rise as hold is
+  // asserted and stay high until release. Only its pulses outside hold count.
+  always @(posedge hold)
+    hold_in_pulse = 1'b1;
 
   always @(posedge gated_clock) begin
     gated_edges++;
     gated_rise = $time;
-    check(clk === 1'b1, "gated clock rose without clk");
+    hold_in_pulse = hold !== 1'b0;
+    check(clk === 1'b1 || hold !== 1'b0, "gated clock rose without clk");
   end
 
   always @(negedge gated_clock)
-    check($time - gated_rise == period / 2,
-          $sformatf("gated clock pulse of %0d ps", $time - gated_rise));
+    if (!hold_in_pulse)
+      check($time - gated_rise == period / 2,
+            $sformatf("gated clock pulse of %0d ps", $time - gated_rise));
 
   // Expected outputs while a burst runs, sampled off the clock grid
   bit     burst_active = 1'b0;
@@ -186,6 +212,8 @@ module tia_range_ctrl_tb;
       unknown_samples++;
       check(1'b0, $sformatf("unknown output %b%b%b", range_sel, range_state, detect_enable));
     end
+    if (hold && $time > hold_change + SETTLE)
+      check(received_clock === 1'b1, "received clock not held high in hold");
     if (burst_active && $time > expected_release + SETTLE + 1 && $time < expected_stop - 2) begin
       if (distance($time, expected_catch) > SETTLE + 1)
         expect_outputs($time >= expected_catch, $time < expected_lock, "sample");
@@ -397,6 +425,92 @@ module tia_range_ctrl_tb;
     end_case({(burst_catch != NEVER) ? "low" : "high", (burst_lock != NEVER) ? ", locked" : ""});
   endtask
 
+  // Controller state set from outside
+  // A DC operating point can leave the flops and latches in any state, so in
+  // the manual mode range_sel must follow range_low whatever they hold. The
+  // RTL's flops are written directly and keep their value while hold stays
+  // high. Latch outputs and gate-level nets are forced, and released at 0,
+  // the state that hold gives.
+  localparam int STATE_PATTERNS = 12;
+  logic [13:0] forced_state;
+  integer state_seed = 7;
+
+`define FORCE_BIT(target, value) if (value) force target = 1'b1; else force target = 1'b0;
+
+  task set_state();
+`ifdef GATE_LEVEL
+    `FORCE_BIT(dut.\blanking[4] , forced_state[13])
+    `FORCE_BIT(dut.\blanking[3] , forced_state[12])
+    `FORCE_BIT(dut.\blanking[2] , forced_state[11])
+    `FORCE_BIT(dut.\blanking[1] , forced_state[10])
+    `FORCE_BIT(dut.\blanking[0] , forced_state[9])
+    `FORCE_BIT(dut.\light_latch.q , forced_state[8])
+    `FORCE_BIT(dut.window_open, forced_state[7])
+    `FORCE_BIT(dut.\window_count[2] , forced_state[6])
+    `FORCE_BIT(dut.\window_count[1] , forced_state[5])
+    `FORCE_BIT(dut.\window_count[0] , forced_state[4])
+    `FORCE_BIT(dut.locked, forced_state[3])
+    `FORCE_BIT(dut.\catch_latch.q , forced_state[2])
+    `FORCE_BIT(dut.\catch_sync[1] , forced_state[1])
+    `FORCE_BIT(dut.\catch_sync[0] , forced_state[0])
+`else
+    dut.blanking = forced_state[13:9];
+    `FORCE_BIT(dut.light_seen, forced_state[8])
+    dut.window_open = forced_state[7];
+    dut.window_count = forced_state[6:4];
+    dut.locked = forced_state[3];
+    `FORCE_BIT(dut.catch_low, forced_state[2])
+    dut.catch_sync = forced_state[1:0];
+`endif
+  endtask
+
+  task clear_state();
+    forced_state = '0;
+    set_state();
+    #SETTLE;
+`ifdef GATE_LEVEL
+    release dut.\blanking[4] ;
+    release dut.\blanking[3] ;
+    release dut.\blanking[2] ;
+    release dut.\blanking[1] ;
+    release dut.\blanking[0] ;
+    release dut.\light_latch.q ;
+    release dut.window_open;
+    release dut.\window_count[2] ;
+    release dut.\window_count[1] ;
+    release dut.\window_count[0] ;
+    release dut.locked;
+    release dut.\catch_latch.q ;
+    release dut.\catch_sync[1] ;
+    release dut.\catch_sync[0] ;
+`else
+    release dut.light_seen;
+    release dut.catch_low;
+`endif
+  endtask
+
+  // range_low moved twice under each of a few forced states
+  task automatic manual_any_state(input string where);
+    for (int i = 0; i < STATE_PATTERNS; i++) begin
+      case (i)
+        0: forced_state = '1;
+        1: forced_state = 14'b10101010101010;
+        2: forced_state = 14'b01010101010101;
+        default: forced_state = $random(state_seed);
+      endcase
+      set_state();
+      for (int j = 0; j < 2; j++) begin
+        range_low = ~range_low;
+        #SETTLE;
+        expect_outputs(range_low, 1'b0, $sformatf("%s, state %b forced", where, forced_state));
+        #(period / 3);
+        expect_outputs(range_low, 1'b0, $sformatf("%s, state %b forced, later", where, forced_state));
+      end
+    end
+    clear_state();
+    expect_outputs(range_low, 1'b0, $sformatf("%s, state cleared", where));
+  endtask
+
   // Manual mode
   task automatic manual_mode(input string name);
     int gated_start;
@@ -418,6 +532,7 @@ module tia_range_ctrl_tb;
     end
     light = 1'b0;
     over = 1'b0;
+    manual_any_state("manual");
     check(gated_edges == gated_start, "gated clock runs in the manual mode");
     power_down = 1'b1;
     #SETTLE;
@@ -425,6 +540,7 @@ module tia_range_ctrl_tb;
     range_low = ~range_low;
     #SETTLE;
     expect_outputs(range_low, 1'b0, "manual power-down, range_low moved");
+    manual_any_state("manual power-down");
     #(2 * period);
     check(gated_edges == gated_start, "gated clock runs in manual power-down");
     end_case("");

@@ -4,7 +4,6 @@ import pytest
 from support import ROOT, run_module
 from tia import auto_burst
 from tia.measure import MeasurementError
-from tia.prbs import prbs7
 
 VDD = 1.8
 STEP = 100e-12
@@ -26,10 +25,10 @@ def record(plan, flip=None, ends=None, change=None, step=STEP):
     state = np.zeros(len(t))
     idd = np.full(len(t), IDLE)
     for index, burst in enumerate(bursts):
-        bits = np.array(auto_burst.preamble() + prbs7())
+        bits = np.array(auto_burst.preamble() + auto_burst.payload())
         sent = bits.copy()
         if index == flip:
-            sent[auto_burst.PREAMBLE_BITS + 70] ^= 1
+            sent[auto_burst.PREAMBLE_BITS + 20] ^= 1
         position = np.floor((t - burst.light) / auto_burst.BIT).astype(int)
         inside = (position >= 0) & (position < len(bits))
         light = np.where(inside, bits[np.clip(position, 0, len(bits) - 1)], 0)
@@ -64,8 +63,8 @@ def test_schedule_times():
     first, second = bursts
     assert first.release == pytest.approx(40e-9)
     assert first.payload == pytest.approx(40e-9 + 160e-9)
-    assert first.end == pytest.approx(first.payload + 127 * 2.5e-9)
-    assert first.stop == pytest.approx(first.end + 40e-9)
+    assert first.end == pytest.approx(first.payload + 32 * 2.5e-9)
+    assert first.stop == pytest.approx(first.end + 20e-9)
     assert second.start == first.stop
     assert second.light - second.release == pytest.approx(100e-9)
     assert second.peak == pytest.approx(80e-6)
@@ -93,8 +92,8 @@ def test_photocurrent_starts_with_the_preamble():
     assert values.max() == pytest.approx(80e-6)
     assert values[1] == 0 and values[2] == pytest.approx(80e-6)
     assert (times[1] + times[2]) / 2 == pytest.approx(burst.light)
-    # the light is off again after the last payload bit
-    assert values[-1] == 0 and times[-1] <= burst.end + 1e-12
+    # the light is off again at the end of the last payload bit
+    assert values[-1] == 0 and times[-1] <= burst.end + auto_burst.EDGE / 2 + 1e-12
     assert np.all(np.diff(times) > 0)
 
 
@@ -128,7 +127,7 @@ def test_clean_run(clean_fast):
     assert (result.errors, result.wrong_range) == (0, 0)
     assert result.in_max_v == pytest.approx(1.6)
     assert result.detect_ma == pytest.approx(DETECTOR * 1e3, rel=1e-3)
-    assert len(result.notes) == 5
+    assert len(result.notes) == 4
 
 
 def test_flipped_payload_bit():

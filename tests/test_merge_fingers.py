@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from tia.merge_fingers import NetlistError, main, merge
+from tia.merge_fingers import NetlistError, main, merge, spice_number
 
 CASES = Path(__file__).parent / "cases"
 
@@ -45,3 +45,12 @@ def test_netlist_without_devices_fails(tmp_path):
     netlist = tmp_path / "empty.spice"
     netlist.write_text("Cw0 a b 1e-15\n")
     assert main([str(netlist), str(tmp_path / "out.spice")]) == 1
+
+
+def test_scaled_numbers():
+    assert spice_number("1.17724k") == pytest.approx(1177.24)
+    assert spice_number("2.5u") == pytest.approx(2.5e-6)
+    assert spice_number("3meg") == pytest.approx(3e6)
+    assert spice_number("0.58") == pytest.approx(0.58)
+    with pytest.raises(NetlistError):
+        spice_number("wide")

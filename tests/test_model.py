@@ -204,14 +204,24 @@ def test_bench_outside_signoff_fails():
 # deck composition and levels
 
 def test_compose_sets_parameters(tmp_path):
-    text = blocks.compose("benches/model/open_loop.sp", "/h.spice", "/c.spice", {"in_level": 0.5716})
+    cells = tmp_path / "c.spice"
+    cells.write_text(".subckt tia_amp a b\n.ends\n")
+    text = blocks.compose("benches/model/open_loop.sp", "/h.spice", cells, {"in_level": 0.5716})
     lines = text.splitlines()
     assert lines[0].startswith("model open loop")
-    assert lines[1:3] == [".include /h.spice", ".include /c.spice"]
+    assert lines[1:3] == [".include /h.spice", f".include {cells}"]
     assert ".param range=0 in_level=0.5716" in lines
     assert not any(line.startswith(".include benches") for line in lines)
     with pytest.raises(MeasurementError, match="no .param for nothing_here"):
-        blocks.compose("benches/model/open_loop.sp", "/h", "/c", {"nothing_here": 1})
+        blocks.compose("benches/model/open_loop.sp", "/h", cells, {"nothing_here": 1})
+
+
+def test_compose_drops_cells_of_the_netlist(tmp_path):
+    cells = tmp_path / "c.spice"
+    cells.write_text("* macro\n.SUBCKT tia in out range_low power_down auto_range clk range_state vdd vss\n.ends tia\n")
+    lines = blocks.compose("benches/model/closed.sp", "/h.spice", cells).splitlines()
+    assert not any(line.lower().startswith(".subckt tia ") for line in lines)
+    assert any(line.startswith("xdut ") for line in lines)
 
 
 @pytest.mark.parametrize("text, message", [

@@ -37,6 +37,30 @@ def inline(path, seen=()):
     return lines
 
 
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
+ENDS = re.compile(r"^\s*\.ends\b", re.IGNORECASE)
+
+
+def defined_subckts(netlist):
+    """Names of the subcircuits a netlist defines."""
+    return {match.group(1).lower() for line in Path(netlist).read_text().splitlines()
+            if (match := SUBCKT.match(line))}
+
+
+def drop_subckts(lines, names):
+    """The lines less the definitions of the named subcircuits: the corner's netlist holds those, as signoff does."""
+    kept, skipping = [], False
+    for line in lines:
+        match = SUBCKT.match(line)
+        if match and match.group(1).lower() in names:
+            skipping = True
+        if not skipping:
+            kept.append(line)
+        elif ENDS.match(line):
+            skipping = False
+    return kept
+
+
 def compose(deck, header, netlist, params=None):
     """Title, the corner's header and cells, then the deck's body.
 
@@ -55,6 +79,7 @@ def compose(deck, header, netlist, params=None):
         body[index] = line
     if params:
         raise MeasurementError(f"{deck} has no .param for {', '.join(params)}")
+    body = drop_subckts(body, defined_subckts(netlist))
     text = [title, f".include {header}", f".include {netlist}"] + body
     # the controller's d_cosim model names its library by the project's root
     return "\n".join(text).replace("$ROOT", str(ROOT)) + "\n"

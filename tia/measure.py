@@ -295,7 +295,7 @@ def phase_margin(freq, t):
 
 # burst
 
-def burst_errors(t, v, bits, start, bit_time):
+def burst_errors(t, v, bits, start, bit_time, max_delay_bits=3):
     t, v = _record(t, v)
     bits = np.asarray(bits).astype(int)
     if bits.ndim != 1 or not np.all((bits == 0) | (bits == 1)):
@@ -303,7 +303,7 @@ def burst_errors(t, v, bits, start, bit_time):
     if not bit_time > 0:
         raise MeasurementError(f"bit time {bit_time:g} s must be positive")
 
-    delays = bit_time / 32.0 * np.arange(97)
+    delays = bit_time / 32.0 * np.arange(32 * max_delay_bits + 1)
     centres = start + (np.arange(len(bits)) + 0.5) * bit_time
     last_needed = centres[-1] + delays[-1]
     if start < t[0] or last_needed > t[-1]:

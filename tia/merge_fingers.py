@@ -16,10 +16,26 @@ from collections import OrderedDict
 from pathlib import Path
 
 SIDES = (("ad", "pd"), ("as", "ps"))
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 class NetlistError(Exception):
     pass
+
+
+def spice_number(text):
+    """A SPICE number, with its scale suffix (Magic writes a large perimeter as 1.17724k)."""
+    lower = text.lower()
+    for suffix in sorted(SUFFIXES, key=len, reverse=True):
+        if lower.endswith(suffix):
+            try:
+                return float(lower[:-len(suffix)]) * SUFFIXES[suffix]
+            except ValueError:
+                break
+    try:
+        return float(text)
+    except ValueError:
+        raise NetlistError(f"{text!r} is not a number") from None
 
 
 def parse_device(line):
@@ -32,7 +48,7 @@ def parse_device(line):
         if "=" not in word:
             raise NetlistError(f"unexpected word {word!r} in {line!r}")
         key, value = word.split("=", 1)
-        parameters[key.lower()] = float(value)
+        parameters[key.lower()] = spice_number(value)
     for key in ("w", "l"):
         if key not in parameters:
             raise NetlistError(f"no {key} in {line!r}")

@@ -8,9 +8,9 @@ vterm vterm 0 {vterm}
 vamp amp_out 0 dc {amp_out_level} ac 1
 xbuf amp_out out bias_n power_down vdd 0 tia_buffer
 xbias bias_n power_down vdd 0 tia_bias
-* wire-load estimates of the bias line and the pin, as in the top cell
-cw_bias bias_n 0 30f
-cw_out out 0 15f
+* the macro's wiring on the bias line and the pin, from its extraction
+.include build/extracted/macro_loads.inc
+xwiring 0 0 out bias_n 0 0 0 0 0 macro_loads
 xload out vterm load
 rpd pd_drive power_down 500
 vpd pd_drive 0 0

@@ -13,3 +13,11 @@
 `flow_report.log` holds the lines of one corner's flow/report.tcl log that the flow bench reads (the slacks, cells, area and power table at ff_100C_1v95), taken from a run of `python3 -m tia.flow`; the test reads its figures back and fails it when a line is missing or an error line is added.
 
 `fingers.spice` is a small extracted netlist for tia/merge_fingers.py: three fingers of one device (one drawn the other way round), a tied dummy, a device of another length, a resistor and two wiring capacitors.
+
+`kit_cells.spice`, `routed_power.v` and `routed_yosys.spice` are for the routed netlist that the flow bench writes as SPICE. The first is a tiny kit library: an inverter, a buffer whose pin list goes on over a continuation line, and a fill cell with no devices. The second is the shape of OpenROAD's routed Verilog with power pins, one buffer from range_low to range_sel, and the third the shape of what Yosys's write_spice makes of a routed netlist, three kit cells.
+
+`steps_clean.sp`, `steps_short.sp`, `steps_error.sp` and `steps_too_small.sp` are decks for the runner of the step bench, each with the bench's tmax and tstop parameters. The first sends the burst pattern through a 300 ps RC and runs through with no bit error. The second runs cleanly but stops at half of tstop, the third names a model that does not exist, and in the fourth a current source flips with the voltage of its own node, so ngspice stops with "timestep too small" at node a. Each of the last three must count as an aborted run.
+
+`controller_pins.def` is the header and PINS section of the routed controller's 6_final.def, as flow/pins.tcl places them; the macro's layout script reads its pin centres, and a test moves one pin in a copy and expects the build to stop.
+
+`wiring_macro.spice` and `wiring_leaf_a.spice` are small capacitor netlists for tia/wiring.py: the macro holds 4.5 fF on in (a capacitor with both ends on in counts for nothing), the leaf 2 fF on its port, so the wiring added is 2.5 fF.
