@@ -31,12 +31,14 @@ until the next power-down. With auto_range low the IP is the manual part,
 and every row of the specification is measured that way.
 
 All figures below are from simulation in ngspice with the kit's models.
-Every analog block (the amplifier core, buffer, bias, clamp and detector) is
-drawn, and the electrical tables come from their extracted netlists
-(capacitance only); sections from earlier runs say where they still come
-from the schematics. The controller runs as logic through ngspice's
-d_cosim, behind transistor buffers, and its own power comes from its
-OpenROAD flow. Each table names the run that made it.
+The IP is one drawn macro of the analog blocks (the amplifier core, buffer,
+bias, clamp and detector) and the controller's routed standard cells. The
+electrical tables come from the macro's extraction (capacitance only)
+wherever a bench instantiates the whole IP, and from the blocks' own
+extractions, loaded with the macro's wiring, where a bench needs a break or
+a probe inside; the README names the view of every row. Sections from
+earlier runs say where they still come from the blocks alone or the
+schematics. Each table names the run that made it.
 
 Pins
 ----
@@ -700,6 +702,16 @@ for a single bit between clock edges, range_sel goes to the low range at
 once. At the end of the window the range is locked until the next
 power-down, the comparators are switched off and the controller's clock is
 stopped, so neither moves during the payload.
+
+The decision window is the one time the controller switches next to a
+burst: its clock runs from release until the lock, six clocks after light
+arrives, while the preamble comes in, and is held still for the whole
+payload. Coupling
+through the substrate from those edges into the input is not simulated,
+because the extraction holds capacitance only. The macro's layout is its
+mitigation: the controller sits in the corner farthest from the input,
+about 100 um from M1 and 120 um from the in pin, inside a ring of substrate taps tied to
+vss, with its own supply straps to the rings.
 
 A burst must keep to this format, which is what the automatic benches run:
 
@@ -1400,12 +1412,41 @@ commit b2d4523, as the eye table says.
 Layout
 ------
 
-Every analog block is drawn, and every row above is simulated on the blocks'
-extracted netlists (capacitance only). The blocks are not yet assembled into
-one macro, so the wiring between them is still an estimate (cells/tia.spice).
-The pictures are drawn by ``make layout-png`` from the GDS that ``make
-layout`` builds, and the controller's by ``python3 -m tia.flow --png`` from
-the routed GDS of its flow.
+The IP is one macro, 156.1 um by 155.6 um (24 289 um2, 0.0243 mm2), drawn
+by layout/tia.py from the blocks' layouts and the controller's routed layout.
+Its LEF abstract is written by Magic. The pictures are drawn by ``make
+layout-png`` from the GDS that ``make layout`` builds, and the controller's
+by ``python3 -m tia.flow --png`` from the routed GDS of its flow.
+
+.. figure:: tia_layout.png
+   :alt: Layout of the macro tia
+
+   The macro. The core along the bottom with in entering from the left edge
+   over the clamp, the buffer above the core's top amp_out exit, the
+   detector and the bias above it, and the controller in its substrate ring
+   at the top right under the control pins. out leaves on the right edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Edge
+     - Layer
+   * - in
+     - left
+     - metal2
+   * - out
+     - right
+     - metal3
+   * - clk, power_down, auto_range, range_low, range_state
+     - top, above the controller
+     - metal2
+   * - vss
+     - ring
+     - metal4
+   * - vdd
+     - ring
+     - metal5
 
 .. list-table::
    :header-rows: 1
@@ -1417,31 +1458,37 @@ the routed GDS of its flow.
    * - tia_amp, with the range switch
      - 137.0 x 34.4
      - 4712
-     - 412
+     - 418
    * - tia_buffer
      - 91.9 x 11.5
      - 1055
      - 164
    * - tia_bias
-     - 184.8 x 38.9
-     - 7187
-     - 653
+     - 79.2 x 51.5
+     - 4077
+     - 605
    * - tia_clamp
      - 4.1 x 7.8
      - 31.9
      - 6.9
    * - tia_range_detect
-     - 177.4 x 41.4
-     - 7343
-     - 341
+     - 86.3 x 35.8
+     - 3088
+     - 269
    * - tia_range_ctrl, routed
      - 50.0 x 50.0
-     - 2500 (666 of cells)
-     - not extracted
+     - 2500 (669 of cells)
+     - extracted within the macro
+   * - tia, the macro
+     - 156.1 x 155.6
+     - 24 289
+     - 2181
 
 Areas and wiring are the LVS and extraction figures of each block's own
-configuration in ``make check`` at commit b68cda1, and the controller's the
-die and cell area of its flow at the same commit.
+configuration and of signoff/tia_top.toml in ``make check`` at commit
+6240f21, and the controller's the die and cell area of its flow at the same
+commit. The wiring that the macro adds between the blocks is in the README
+(section "Layout"): 2.8 fF on in and 7.8 fF on amp_out.
 
 .. figure:: tia_amp_layout.png
    :alt: Layout of tia_amp
@@ -1460,9 +1507,9 @@ die and cell area of its flow at the same commit.
 .. figure:: tia_bias_layout.png
    :alt: Layout of tia_bias
 
-   tia_bias. The resistor array and the NMOS devices under the channel, the
-   PMOS mirror, cascode and line_p devices above it, each matched group
-   ending in dummy devices.
+   tia_bias. Four rows of devices around two channels, the PMOS mirror and
+   line_p groups at the top and the resistor array at the bottom, each
+   matched group ending in dummy devices.
 
 .. figure:: tia_clamp_layout.png
    :alt: Layout of tia_clamp
@@ -1472,8 +1519,9 @@ die and cell area of its flow at the same commit.
 .. figure:: tia_range_detect_layout.png
    :alt: Layout of tia_range_detect
 
-   tia_range_detect. The two comparators, each input pair one diffusion in
-   common centroid, and the replica with its resistor array below.
+   tia_range_detect. The two input pairs side by side at the top left, each
+   one diffusion in common centroid, the comparators and the replica to
+   their right and below, and the resistor array at the bottom right.
 
 .. figure:: tia_range_ctrl_layout.png
    :alt: Layout of tia_range_ctrl

@@ -524,10 +524,40 @@ neighbouring control nets made half of it (11.3 fF between over and
 detect_enable). The long parallel runs now keep 1.2 um or more, and
 range_sel leaves the controller from a pin on its bottom edge straight above
 the core's right end instead of its left edge, which halves its route. The
-extraction now gives 18.3, 19.4 and 19.4 fF.
+wiring bench of signoff/tia_top.toml in ``make check`` at commit 6240f21
+gives 13.9, 19.4 and 19.4 fF.
 
 Magic prints large perimeters with a scale suffix
 -------------------------------------------------
 
 tia.merge_fingers stopped on the macro's extraction at ``ps=1.17724k``, the
 perimeter of a long dummy. It now reads SPICE scale suffixes.
+
+Transients on the macro took seven times longer
+-----------------------------------------------
+
+With the controller as its routed cells, some 750 transistors more, the
+burst bench took 899 s at tt on the schematic with the routed controller
+(118 s with the d_cosim view), and one half of it took 12 minutes on the
+macro. Its 5 ps step left over from the XSPICE devices was the default
+maximum step as well, so every run had 92 000 points or more. The burst now
+runs with a 40 ps maximum step and wake with 200 ps, every transient deck
+uses KLU (about 1.5 times faster on the macro in a 200 ns trial), and the
+automatic plans keep one burst a peak with both light delays and a 32-bit
+payload. At tt on the macro, with four benches at once, burst took 134 s,
+wake 54 s, auto_burst 224 s and auto_burst_fast 217 s. The steps bench runs
+the burst down to a 2 ps step instead, and no run stops.
+
+The model bench probed a net inside the macro
+---------------------------------------------
+
+The first whole run on the macro failed model_agreement at every corner:
+the model bench's closed deck read s2 as ``v(xdut.xamp.s2)``, and the
+macro's extraction is flat, with the core's label s2 named xamp_s2. The
+bench now rewrites such a probe when the corner's netlist holds the flat
+macro, and reads it as before on the leaves.
+
+In the same run signoff noted that the noise bench's operating point on the
+macro converged only through ngspice's transient fallback. The noise row
+holds at every corner (31.9 nA at tt); the node that needed the fallback
+was not looked for.

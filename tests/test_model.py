@@ -255,3 +255,16 @@ def test_failed_simulation_fails(tmp_path, monkeypatch, deck, message):
     monkeypatch.setitem(blocks.DECKS, "case", (deck, ["case.txt"]))
     with pytest.raises(MeasurementError, match=message):
         blocks.run("case", tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
+
+
+def test_compose_reads_leaf_labels_on_the_flat_macro(tmp_path):
+    flat = tmp_path / "flat.spice"
+    flat.write_text(".subckt tia in out range_low power_down auto_range clk range_state vdd vss\n"
+                    "X0 xamp_s2 in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends tia\n")
+    lines = blocks.compose("benches/model/closed.sp", "/h.spice", flat).splitlines()
+    assert "let s2_v = v(xdut.xamp_s2)" in lines
+    hierarchical = tmp_path / "leaves.spice"
+    hierarchical.write_text(".subckt tia in out range_low power_down auto_range clk range_state vdd vss\n"
+                            "xamp in in amp_out range_sel power_down vdd vss tia_amp\n.ends tia\n")
+    lines = blocks.compose("benches/model/closed.sp", "/h.spice", hierarchical).splitlines()
+    assert "let s2_v = v(xdut.xamp.s2)" in lines

@@ -47,6 +47,23 @@ def defined_subckts(netlist):
             if (match := SUBCKT.match(line))}
 
 
+PROBE = re.compile(r"v\(xdut\.(\w+)\.(\w+)\)")
+
+
+def flat_top(netlist):
+    """Whether the netlist's top cell tia is flat, the macro's extraction, with no leaf instances."""
+    inside = False
+    for line in Path(netlist).read_text().splitlines():
+        match = SUBCKT.match(line)
+        if match:
+            inside = match.group(1).lower() == "tia"
+        elif inside and ENDS.match(line):
+            return True
+        elif inside and line.split()[:1] and line.split()[0].lower() in ("xamp", "xbuf", "xbias", "xdetect"):
+            return False
+    return False
+
+
 def drop_subckts(lines, names):
     """The lines less the definitions of the named subcircuits: the corner's netlist holds those, as signoff does."""
     kept, skipping = [], False
@@ -79,7 +96,12 @@ def compose(deck, header, netlist, params=None):
         body[index] = line
     if params:
         raise MeasurementError(f"{deck} has no .param for {', '.join(params)}")
-    body = drop_subckts(body, defined_subckts(netlist))
+    defined = defined_subckts(netlist)
+    body = drop_subckts(body, defined)
+    if "tia" in defined and flat_top(netlist):
+        # a net labelled inside a drawn leaf keeps its name in the macro's
+        # flat extraction as LEAF_NET, so xdut.xamp.s2 becomes xdut.xamp_s2
+        body = [PROBE.sub(r"v(xdut.\1_\2)", line) for line in body]
     text = [title, f".include {header}", f".include {netlist}"] + body
     # the controller's d_cosim model names its library by the project's root
     return "\n".join(text).replace("$ROOT", str(ROOT)) + "\n"

@@ -11,7 +11,8 @@ vpd pd_drive 0 0
 set wr_singlescale
 set wr_vecnames
 
-* the levels that the block decks are biased at
+* the levels that the block decks are biased at; on the macro's flat
+* extraction the model bench reads s2, a label of the drawn core, as xamp_s2
 op
 let in_v = v(in)
 let s2_v = v(xdut.xamp.s2)
