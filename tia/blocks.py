@@ -1,5 +1,6 @@
 """Block simulations of the model bench, run in one folder at one corner."""
 
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -171,3 +172,15 @@ def simulate(folder, header, netlist):
     run("open_loop", folder, header, netlist, {"in_level": levels["in"]})
     run("buffer", folder, header, netlist, {"amp_out_level": levels["amp_out"]})
     return levels
+
+
+def signoff_environment(extra=()):
+    """The run folder, header and netlist that signoff hands a command bench, each checked."""
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") + tuple(extra)
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise MeasurementError(f"not run by signoff: {', '.join(missing)} not set")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(os.environ[name]).is_file():
+            raise MeasurementError(f"{name}: {os.environ[name]} is missing")
+    return {name: os.environ[name] for name in names}

@@ -7,7 +7,6 @@ transimpedance and noise beside the transistors' own at the same corner.
 
 import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -95,14 +94,6 @@ def compare(folder, corner, temp_c, report):
                 report.figure("noise_na", input_noise(folder) * 1e9)
 
 
-def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_TEMP")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise MeasurementError(f"not run by signoff: {', '.join(missing)} not set")
-    return {name: os.environ[name] for name in names}
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m tia.model_bench",
@@ -111,7 +102,7 @@ def main(argv=None):
     parser.parse_args(argv)
     report = Report("model")
     try:
-        env = environment()
+        env = blocks.signoff_environment(("SIGNOFF_CORNER", "SIGNOFF_TEMP"))
         folder = Path(env["SIGNOFF_DIR"])
         blocks.simulate(folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
         compare(folder, env["SIGNOFF_CORNER"], float(env["SIGNOFF_TEMP"]), report)

@@ -1,7 +1,6 @@
 """Time-step bench: python3 -m tia.steps, run by signoff at each corner."""
 
 import argparse
-import os
 import re
 import subprocess
 import sys
@@ -156,17 +155,6 @@ def check_pattern():
         raise MeasurementError(f"{PATTERN} was not made with --start {START:g} --bit {BIT:g}")
 
 
-def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise MeasurementError(f"not run by signoff: {', '.join(missing)} not set")
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not Path(os.environ[name]).is_file():
-            raise MeasurementError(f"{name}: {os.environ[name]} is missing")
-    return {name: os.environ[name] for name in names}
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m tia.steps",
@@ -175,7 +163,7 @@ def main(argv=None):
     parser.parse_args(argv)
     report = Report("steps")
     try:
-        env = environment()
+        env = blocks.signoff_environment()
         check_pattern()
         outcomes = []
         for run in RUNS:
