@@ -192,9 +192,9 @@ from the run's spec/values.csv and netlists.
    * - bw_high
      - high-range -3 dB bandwidth with the photodiode model
      - >= 250
-     - 374
-     - 448.6
-     - 514.8
+     - 374.3
+     - 449.5
+     - 516.2
      - MHz
      - ss_hot
      - 6 corners
@@ -202,9 +202,9 @@ from the run's spec/values.csv and netlists.
    * - bw_low
      - low-range -3 dB bandwidth with the photodiode model
      - >= 500
-     - 878.4
-     - 1108
-     - 1360
+     - 886.7
+     - 1119
+     - 1378
      - MHz
      - ss_hot
      - 6 corners
@@ -222,19 +222,19 @@ from the run's spec/values.csv and netlists.
    * - zt_step_mismatch
      - range step under fixed-seed mismatch
      - >= 11 and <= 13
-     - 12.13
-     - 12.22
+     - 12.1
+     - 12.2
      - 12.33
      - dB
-     - tt sample 13
+     - tt sample 9
      - 30 mismatch samples
      - met
    * - noise
      - input-referred noise current, high range, integrated to 250 MHz from .noise
      - <= 200
-     - 29.3
-     - 31.85
-     - 35.95
+     - 29.42
+     - 31.93
+     - 35.99
      - nA
      - ff_hot
      - 6 corners
@@ -252,7 +252,7 @@ from the run's spec/values.csv and netlists.
    * - s22_low
      - worst output reflection up to 250 MHz, low range
      - <= -10
-     - -39.31
+     - -39.06
      - -20.32
      - -13.99
      - dB
@@ -262,9 +262,9 @@ from the run's spec/values.csv and netlists.
    * - wake
      - power-down release to the buffer pin staying within 2 mV of its settled level, 50 uA present, high range
      - <= 100
-     - 7.711
-     - 9.506
-     - 10.26
+     - 7.311
+     - 9.022
+     - 9.664
      - ns
      - ss_cold
      - 6 corners
@@ -292,7 +292,7 @@ from the run's spec/values.csv and netlists.
    * - follower_bias_mismatch
      - follower drain current as a share of its sink current, under mismatch
      - >= 50
-     - 98.85
+     - 98.88
      - 100.5
      - 103.1
      - %
@@ -312,9 +312,9 @@ from the run's spec/values.csv and netlists.
    * - out_level_mismatch
      - buffer pin minus termination voltage before trim under mismatch, reported
      - reported
-     - -5.728
-     - 1.252
-     - 8.231
+     - -5.759
+     - 1.065
+     - 7.888
      - mV
      - tt, 3sigma of 30 samples, tt, 3sigma of 30 samples
      - 30 mismatch samples, 3sigma
@@ -322,9 +322,9 @@ from the run's spec/values.csv and netlists.
    * - stability_high
      - phase margin of the global loop, high range
      - >= 45
-     - 82
-     - 82.4
-     - 85.22
+     - 81.96
+     - 82.36
+     - 85.17
      - deg
      - ss_hot
      - 6 corners
@@ -332,9 +332,9 @@ from the run's spec/values.csv and netlists.
    * - stability_low
      - phase margin of the global loop, low range
      - >= 45
-     - 69.31
-     - 69.5
-     - 71.9
+     - 69.2
+     - 69.38
+     - 71.79
      - deg
      - ss_cold_rlow
      - 6 corners
@@ -352,9 +352,9 @@ from the run's spec/values.csv and netlists.
    * - model_agreement
      - two-pole model's high-range bandwidth against the transistors' at the same corner
      - <= 10
-     - 0.21
-     - 0.2688
-     - 1.252
+     - 0.172
+     - 0.2521
+     - 1.295
      - %
      - ss_hot
      - 6 corners
@@ -372,9 +372,9 @@ from the run's spec/values.csv and netlists.
    * - setup_slack
      - worst setup slack of the routed range controller, slow and fast corners, 5 % derate, 200 MHz
      - >= 0
-     - 1.63
-     - 1.63
-     - 1.63
+     - 0.5015
+     - 0.5015
+     - 0.5015
      - ns
      - tt
      - 6 corners
@@ -382,9 +382,9 @@ from the run's spec/values.csv and netlists.
    * - hold_slack
      - worst hold slack of the routed range controller, slow and fast corners, 5 % derate
      - >= 0
-     - 0.1937
-     - 0.1937
-     - 0.1937
+     - 0.207
+     - 0.207
+     - 0.207
      - ns
      - tt
      - 6 corners
@@ -402,9 +402,9 @@ from the run's spec/values.csv and netlists.
    * - overshoot_high
      - step overshoot, high range
      - <= 10
-     - 0.002083
-     - 0.4437
-     - 1.875
+     - 0.0006263
+     - 0.4672
+     - 1.916
      - %
      - ss_hot
      - 6 corners
@@ -412,19 +412,19 @@ from the run's spec/values.csv and netlists.
    * - overshoot_low
      - step overshoot, low range
      - <= 10
-     - 0.15
-     - 2.037
-     - 4.2
+     - 0.4226
+     - 2.387
+     - 4.585
      - %
-     - ss_hot
+     - ss_cold_rlow
      - 6 corners
      - stretch, met
    * - powerdown
      - current drawn from VDD in power-down
      - <= 2
-     - 0.7237
-     - 0.7237
-     - 0.7237
+     - 0.1305
+     - 0.1305
+     - 0.1305
      - uA
      - ff_hot
      - 1 corner
@@ -462,9 +462,9 @@ from the run's spec/values.csv and netlists.
    * - sink_settle
      - power-down release until the sink stays within 2 % of its final current
      - <= 60
-     - 8.632
-     - 10.76
-     - 12.6
+     - 8.289
+     - 10.16
+     - 11.73
      - ns
      - ss_hot
      - 6 corners
@@ -482,11 +482,11 @@ from the run's spec/values.csv and netlists.
    * - trip_level_mismatch
      - over trip point under fixed-seed mismatch
      - >= 25 and <= 60
-     - 34.76
-     - 40
-     - 42.75
+     - 32.76
+     - 40.82
+     - 45.75
      - uA
-     - tt sample 26
+     - tt sample 7
      - 30 mismatch samples
      - met
    * - light_level
@@ -502,11 +502,11 @@ from the run's spec/values.csv and netlists.
    * - light_level_mismatch
      - light trip point under fixed-seed mismatch
      - >= 10 and <= 30
-     - 13.64
-     - 18.79
-     - 23.47
+     - 15.25
+     - 18.75
+     - 22.25
      - uA
-     - tt sample 17
+     - tt sample 12
      - 30 mismatch samples
      - met
    * - trip_order
@@ -522,11 +522,11 @@ from the run's spec/values.csv and netlists.
    * - trip_order_mismatch
      - over minus light trip point under fixed-seed mismatch
      - >= 0
-     - 15.34
-     - 21.21
-     - 27.14
+     - 16.47
+     - 22.06
+     - 28.51
      - uA
-     - tt sample 6
+     - tt sample 7
      - 30 mismatch samples
      - met
    * - trip_linear
@@ -580,7 +580,7 @@ from the run's spec/values.csv and netlists.
      - 6 corners
      - met
    * - auto_errors
-     - payload bits wrong over ten automatic bursts of 2 to 1000 uA, clock at 100 MHz
+     - payload bits wrong over five automatic bursts of 2 to 1000 uA, clock at 100 MHz
      - <= 0
      - 0
      - 0
@@ -590,7 +590,7 @@ from the run's spec/values.csv and netlists.
      - 6 corners
      - met
    * - auto_errors_fast
-     - payload bits wrong over five automatic bursts of 20 to 1000 uA, clock at 200 MHz
+     - payload bits wrong over four automatic bursts of 20 to 1000 uA, clock at 200 MHz
      - <= 0
      - 0
      - 0
@@ -622,9 +622,9 @@ from the run's spec/values.csv and netlists.
    * - auto_input
      - highest input voltage over the automatic bursts, 1 mA included, clock at 100 MHz
      - <= 1.95
-     - 1.714
-     - 1.792
-     - 1.856
+     - 1.71
+     - 1.787
+     - 1.851
      - V
      - ss_cold
      - 6 corners
@@ -632,9 +632,9 @@ from the run's spec/values.csv and netlists.
    * - auto_input_fast
      - highest input voltage over the automatic bursts, 1 mA included, clock at 200 MHz
      - <= 1.95
-     - 1.713
-     - 1.792
-     - 1.856
+     - 1.71
+     - 1.787
+     - 1.851
      - V
      - ss_cold
      - 6 corners
@@ -642,11 +642,31 @@ from the run's spec/values.csv and netlists.
    * - detector_supply
      - detector's supply current while enabled, from the dark supply current before light and after the lock
      - <= 0.3
-     - 0.1796
-     - 0.2133
-     - 0.2564
+     - 0.1843
+     - 0.2407
+     - 0.2968
      - mA
      - ff_cold
+     - 6 corners
+     - met
+   * - steps_aborted
+     - transient runs that stop, out of PRBS7 bursts at 2, 5, 10 and 20 ps maximum step and a manual range change at 5 ps
+     - <= 0
+     - 0
+     - 0
+     - 0
+     -
+     - tt
+     - 6 corners
+     - met
+   * - steps_errors
+     - bit errors over those runs, the two bits around the range change left out
+     - <= 0
+     - 0
+     - 0
+     - 0
+     -
+     - tt
      - 6 corners
      - met
    * - flow_synth_failures
@@ -669,18 +689,38 @@ from the run's spec/values.csv and netlists.
      - tt
      - 6 corners
      - met
+   * - flow_netlist_current
+     - cells/tia_range_ctrl.spice differs from the routed netlist that the flow writes now (make ctrl-netlist)
+     - <= 0
+     - 0
+     - 0
+     - 0
+     -
+     - tt
+     - 6 corners
+     - met
+   * - flow_limits
+     - max slew and capacitance violations of the routed controller at the slow, fast and hot Liberty corners, range_sel and range_state within 200 ps included
+     - <= 0
+     - 0
+     - 0
+     - 0
+     -
+     - tt
+     - 6 corners
+     - met
    * - flow_current
      - controller's supply current at 200 MHz while deciding, from the flow's power report at the hot fast Liberty corner (100 C, 1.95 V)
      - <= 50
-     - 20.26
-     - 20.26
-     - 20.26
+     - 15.24
+     - 15.24
+     - 15.24
      - uA
      - tt
      - 6 corners
      - met
 
-Figures from the whole run ``make check`` (``signoff run signoff/tia.toml``) at commit b68cda1, with tia_amp, tia_bias, tia_buffer, tia_clamp, tia_range_detect extracted (with tia_range_switch drawn inside); tia_range_ctrl schematic. Min and max are over the corners and
+Figures from the whole run ``make check`` of .ci/run on a clean clone of commit 6d2c6e7, with tia, tia_amp, tia_bias, tia_buffer, tia_clamp, tia_range_detect extracted (with tia_range_ctrl, tia_range_switch drawn inside). Min and max are over the corners and
 the kept crossing (or the mismatch samples where the row says so), and Typ is
 the tt figure (the mean of the samples for a mismatch row).
 
@@ -806,8 +846,8 @@ the dark supply current after the lock.
      - 427.1
      - 1.786
      - 1.361
-     - 1.792 / 1.792
-     - 0.2133
+     - 1.787 / 1.787
+     - 0.2407
    * - ss_hot
      - 33.75
      - 15.74
@@ -815,8 +855,8 @@ the dark supply current after the lock.
      - 368.6
      - 1.799
      - 1.423
-     - 1.803 / 1.803
-     - 0.1796
+     - 1.8 / 1.8
+     - 0.1843
    * - ss_cold
      - 37.75
      - 16.25
@@ -824,8 +864,8 @@ the dark supply current after the lock.
      - 432.1
      - 1.85
      - 1.482
-     - 1.856 / 1.856
-     - 0.1853
+     - 1.851 / 1.851
+     - 0.1984
    * - ff_hot
      - 45.67
      - 23.23
@@ -833,8 +873,8 @@ the dark supply current after the lock.
      - 443.6
      - 1.709
      - 1.249
-     - 1.714 / 1.713
-     - 0.2441
+     - 1.71 / 1.71
+     - 0.2828
    * - ff_cold
      - 50.75
      - 24.25
@@ -842,8 +882,8 @@ the dark supply current after the lock.
      - 519.3
      - 1.771
      - 1.28
-     - 1.775 / 1.775
-     - 0.2564
+     - 1.771 / 1.771
+     - 0.2968
    * - ss_cold_rlow
      - 47.24
      - 20.25
@@ -851,10 +891,10 @@ the dark supply current after the lock.
      - 567.6
      - 1.811
      - 1.314
-     - 1.818 / 1.818
-     - 0.2457
+     - 1.812 / 1.812
+     - 0.2753
 
-Under 30 fixed-seed mismatch samples at tt the trip points span over 34.76 to 42.75 uA and light 13.64 to 23.47 uA, and over trips at least 15.34 uA above light in every sample. Figures from the whole run ``make check`` (``signoff run signoff/tia.toml``) at commit b68cda1, with tia_amp, tia_bias, tia_buffer, tia_clamp, tia_range_detect extracted (with tia_range_switch drawn inside); tia_range_ctrl schematic.
+Under 30 fixed-seed mismatch samples at tt the trip points span over 32.76 to 45.75 uA and light 15.25 to 22.25 uA, and over trips at least 16.47 uA above light in every sample. Figures from the whole run ``make check`` of .ci/run on a clean clone of commit 6d2c6e7, with tia, tia_amp, tia_bias, tia_buffer, tia_clamp, tia_range_detect extracted (with tia_range_ctrl, tia_range_switch drawn inside).
 
 .. end of generated automatic-mode table
 
@@ -872,7 +912,8 @@ Supply current of the automatic mode
 
 While the detector is enabled the IP draws the detector's current on top of
 the manual figure. After the lock, and in the manual mode, the detector is
-off.
+off. The controller is in every figure below as its routed transistors in
+the macro's extraction.
 
 .. list-table::
    :header-rows: 1
@@ -880,65 +921,40 @@ off.
    * - Corner
      - Automatic, waiting for light (mA)
      - Power-down, automatic mode, clock running at the pin (uA)
-     - Detector alone, disabled (nA)
    * - tt
-     - 6.73
-     - 0.0194
-     - 0.0437
+     - 6.78
+     - 0.0036
    * - ss_hot
-     - 4.85
-     - 0.0314
-     - 0.144
+     - 4.93
+     - 1.24
    * - ss_cold
-     - 4.13
-     - 0.01
-     - 0.0227
+     - 4.22
+     - 0.107
    * - ff_hot
-     - 9.53
-     - 0.82
-     - 1.43
+     - 9.54
+     - 0.134
    * - ff_cold
      - 9.05
-     - 0.0127
-     - 0.0306
+     - 0.0034
    * - ss_cold_rlow
-     - 5.42
-     - 0.01
-     - 0.0227
+     - 5.51
+     - 0.107
 
 From ``signoff sim doc/datasheet.toml auto_supply`` (benches/auto_supply.sp:
 dark, clock at 100 MHz, waiting for light from 20 ns on, or held in
-power-down) and ``signoff sim doc/datasheet.toml detector_off``
-(benches/detector_off.sp: the detector alone on its own supply, enable, bias
-line and amp_out at vss as in power-down) at commit e8a9ca2, with tia_amp
-extracted and the other cells from their schematics. d_cosim draws no
-supply current, so the controller's logic is in none of these figures. The
-transistor buffers around the logic are in them, and they are most of the
-power-down current at ff_hot: the controller cell alone draws 0.61 uA there
-in power-down (a plain ngspice run of cells/tia_range_ctrl.spice at commit
-e8a9ca2, at ff_hot, with its pins held as in power-down).
+power-down) at commit dcea7f9, on the macro's extraction. The waiting figure
+holds the controller while it decides (its clock running, the detector
+enabled); less the manual supply row (6.505 mA at tt) it is 0.28 mA at tt,
+detector and controller together. The flow's power report gives the
+controller alone 15.2 uA while deciding at 200 MHz at the ff_100C_1v95
+Liberty corner, and stays as a cross-check.
 
-The logic's own current comes from its OpenROAD flow (the flow bench of
-signoff/tia.toml, in ``make check`` at commit b68cda1), at the hot fast
-Liberty corner ff_100C_1v95 (100 C, 1.95 V), the kit's nearest to ff_hot:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Controller logic, routed
-     - Power
-     - Current at 1.95 V
-   * - Deciding, 200 MHz clock at every register
-     - 39.5 uW
-     - 20.3 uA
-   * - Clock gated (leakage)
-     - 881 nW
-     - 0.45 uA
-
-Added to the figures above, the automatic mode waiting for light at ff_hot
-draws 9.53 + 0.02 mA, and power-down at ff_hot 0.82 + 0.45 uA, 1.27 uA. The
-power is OpenSTA's, with its default activity on the inputs; the leakage is
-the Liberty's and does not depend on the clock.
+The ss_hot and ss_cold figures are higher than the fast corners' and come
+with the routed controller: the powerdown bench in the manual mode reads the
+same 1.24 uA at ss_hot with every cell from its schematic (``signoff sim
+signoff/tia.toml powerdown --corner ss_hot --schematic``), against 0.0115 uA
+with the earlier d_cosim controller. ngspice warns of a negative Eta0 in
+the kit's slow models there. The device that draws it was not found.
 
 Model
 -----
@@ -978,49 +994,49 @@ own closed loop at the same corner.
      - bw_low model / transistors (MHz)
      - low-range error (%)
    * - tt
-     - 449.9 / 448.6
-     - 0.2688
+     - 450.7 / 449.5
+     - 0.2521
      - 66.88 / 67
-     - 29.24 / 31.85
-     - 1173 / 1108
-     - 5.905
+     - 29.28 / 31.93
+     - 1189 / 1119
+     - 6.251
    * - ss_hot
-     - 369.3 / 374
-     - 1.252
+     - 369.5 / 374.3
+     - 1.295
      - 66.89 / 67.03
-     - 31.34 / 34.37
-     - 944.2 / 878.4
-     - 7.494
+     - 31.4 / 34.5
+     - 952.7 / 886.7
+     - 7.436
    * - ss_cold
-     - 388.3 / 390.4
-     - 0.5494
+     - 388.5 / 390.8
+     - 0.5901
      - 66.67 / 66.82
-     - 25.09 / 29.3
-     - 957.8 / 905.1
-     - 5.819
+     - 25.13 / 29.42
+     - 967.7 / 911.7
+     - 6.144
    * - ff_hot
-     - 472.3 / 470.7
-     - 0.3431
+     - 473.4 / 471.6
+     - 0.3661
      - 66.4 / 66.52
-     - 33.09 / 35.95
-     - 1354 / 1284
-     - 5.458
+     - 33.13 / 35.99
+     - 1375 / 1297
+     - 6.006
    * - ff_cold
-     - 513.7 / 514.8
-     - 0.21
+     - 515.4 / 516.2
+     - 0.172
      - 66.36 / 66.47
-     - 26.52 / 29.6
-     - 1354 / 1360
-     - 0.4201
+     - 26.55 / 29.62
+     - 1377 / 1378
+     - 0.06429
    * - ss_cold_rlow
-     - 460.2 / 458.4
-     - 0.4066
+     - 460.5 / 458.6
+     - 0.4037
      - 65.22 / 65.38
-     - 27.36 / 33.5
-     - 1256 / 1196
-     - 5.03
+     - 27.39 / 33.63
+     - 1265 / 1202
+     - 5.224
 
-Model bench figures from the whole run ``make check`` (``signoff run signoff/tia.toml``) at commit b68cda1, with tia_amp, tia_bias, tia_buffer, tia_clamp, tia_range_detect extracted (with tia_range_switch drawn inside); tia_range_ctrl schematic.
+Model bench figures from the whole run ``make check`` of .ci/run on a clean clone of commit 6d2c6e7, with tia, tia_amp, tia_bias, tia_buffer, tia_clamp, tia_range_detect extracted (with tia_range_ctrl, tia_range_switch drawn inside).
 
 .. end of generated model table
 
@@ -1346,10 +1362,8 @@ Power-down current
 
 With power_down high the headers open, the bias stops, the follower's gate
 is clamped, the detector is off and the controller's clock receiver is
-gated. What is left is leakage, highest at ff_hot, where the row powerdown
-holds it to at most 2 uA. At ff_hot most of it, 0.61 uA, is the leakage of
-the controller's transistor buffers (section "Supply current of the
-automatic mode"); before the automatic mode the IP read 0.122 uA there.
+held. What is left is leakage, and the row powerdown holds it to at most
+2 uA at ff_hot. The controller's cells are in these figures.
 
 .. list-table::
    :header-rows: 1
@@ -1357,26 +1371,26 @@ automatic mode"); before the automatic mode the IP read 0.122 uA there.
    * - Corner
      - Supply current in power-down (uA)
    * - tt
-     - 0.0038
+     - 0.0014
    * - ss_hot
-     - 0.0115
+     - 1.24
    * - ss_cold
-     - 0.00012
+     - 0.105
    * - ff_hot
-     - 0.724
+     - 0.130
    * - ff_cold
-     - 0.00073
+     - 0.0010
    * - ss_cold_rlow
-     - 0.00012
+     - 0.105
 
 From ``signoff sim signoff/tia.toml powerdown --corner CORNER`` at each
-corner at commit b68cda1 (the whole run ``make check`` at the same commit
-reads the same 0.724 uA at ff_hot), with every analog block extracted, in
+corner at commit dcea7f9 on the macro's extraction (the whole run of .ci/run
+on a clean clone of commit 6d2c6e7 reads the same 0.130 uA at ff_hot), in
 the manual mode with clk held low. The current is taken at the end of a
-transient, not from an operating point alone. d_cosim draws no current, so
-the controller's logic adds its leakage, 0.45 uA at the ff_100C_1v95
-Liberty corner from its flow, to these: 1.17 uA at ff_hot, under the row's
-2 uA.
+transient, not from an operating point alone. The flow's Liberty leakage of
+the controller, 0.43 uA at ff_100C_1v95 (100 C, 1.95 V), is more than the
+whole macro draws at ff_hot (85 C, 1.89 V). The slow corners' higher figures
+are discussed under "Supply current of the automatic mode".
 
 Curves
 ------
@@ -1466,7 +1480,7 @@ by ``python3 -m tia.flow --png`` from the routed GDS of its flow.
    * - tia_bias
      - 79.2 x 51.5
      - 4077
-     - 605
+     - 602
    * - tia_clamp
      - 4.1 x 7.8
      - 31.9
@@ -1482,11 +1496,11 @@ by ``python3 -m tia.flow --png`` from the routed GDS of its flow.
    * - tia, the macro
      - 156.1 x 155.6
      - 24 289
-     - 2181
+     - 2178
 
 Areas and wiring are the LVS and extraction figures of each block's own
-configuration and of signoff/tia_top.toml in ``make check`` at commit
-6240f21, and the controller's the die and cell area of its flow at the same
+configuration and of signoff/tia_top.toml in .ci/run on a clean clone of
+commit 6d2c6e7, and the controller's the die and cell area of its flow at the same
 commit. The wiring that the macro adds between the blocks is in the README
 (section "Layout"): 2.8 fF on in and 7.8 fF on amp_out.
 

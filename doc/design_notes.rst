@@ -524,7 +524,7 @@ neighbouring control nets made half of it (11.3 fF between over and
 detect_enable). The long parallel runs now keep 1.2 um or more, and
 range_sel leaves the controller from a pin on its bottom edge straight above
 the core's right end instead of its left edge, which halves its route. The
-wiring bench of signoff/tia_top.toml in ``make check`` at commit 6240f21
+wiring bench of signoff/tia_top.toml in .ci/run on a clean clone of commit 6d2c6e7
 gives 13.9, 19.4 and 19.4 fF.
 
 Magic prints large perimeters with a scale suffix
@@ -561,3 +561,23 @@ In the same run signoff noted that the noise bench's operating point on the
 macro converged only through ngspice's transient fallback. The noise row
 holds at every corner (31.9 nA at tt); the node that needed the fallback
 was not looked for.
+
+Power-down current at the slow corners
+--------------------------------------
+
+With the routed controller in the IP, the powerdown bench reads 1.24 uA at
+ss_hot and 0.105 uA at ss_cold, against 0.130 uA at ff_hot and 0.0115 uA
+at ss_hot with the earlier d_cosim controller. The same 1.24 uA comes with
+every cell from its schematic, so it belongs to the controller's kit cells,
+not to the macro's wiring. The row powerdown, at ff_hot, holds; the device
+that draws the current was not found, and ngspice warns of a negative Eta0
+in the kit's slow models.
+
+detector_supply closer to its limit
+-----------------------------------
+
+With the trimmed automatic plan the detector's current, taken from the dark
+supply current before light and after the lock, reads 0.297 mA at ff_cold
+against the row's 0.3 mA (0.256 mA with the ten-burst plan before the
+macro). The figure now also holds the controller's own current while it
+decides, which the d_cosim view did not draw.

@@ -92,60 +92,64 @@ stand in signoff/pending with their reason.
 
 | row | limit | unit | tt | worst corner | view | status |
 |---|---|---|---|---|---|---|
-| function_typical | <= 0 |  | 0 | 0 (tt) | extracted leaves | met |
-| function | <= 0 |  | 0 | 0 (tt) | extracted leaves | met |
-| zt_high | >= 62 | dBohm | 67 | 65.38 (ss_cold_rlow) | extracted leaves | met |
-| bw_high | >= 250 | MHz | 448.6 | 374 (ss_hot) | extracted leaves | met |
-| bw_low | >= 500 | MHz | 1108 | 878.4 (ss_hot) | extracted leaves | met |
-| zt_step | >= 11 and <= 13 | dB | 12.21 | 12.32 (ff_cold) | extracted leaves | met |
-| zt_step_mismatch | >= 11 and <= 13 | dB | see worst | 12.33 (tt sample 13) | extracted leaves | met |
-| noise | <= 200 | nA | 31.85 | 35.95 (ff_hot) | extracted leaves | met |
-| s22_high | <= -10 | dB | -20.32 | -13.99 (ff_cold) | extracted leaves | met |
-| s22_low | <= -10 | dB | -20.32 | -13.99 (ff_cold) | extracted leaves | met |
-| wake | <= 100 | ns | 9.506 | 10.26 (ss_cold) | extracted leaves | met |
-| supply | <= 8 | mA | 6.505 | 6.505 (tt) | extracted leaves | met |
+| function_typical | <= 0 |  | 0 | 0 (tt) | extracted macro | met |
+| function | <= 0 |  | 0 | 0 (tt) | extracted macro | met |
+| zt_high | >= 62 | dBohm | 67 | 65.38 (ss_cold_rlow) | extracted macro | met |
+| bw_high | >= 250 | MHz | 449.5 | 374.3 (ss_hot) | extracted macro | met |
+| bw_low | >= 500 | MHz | 1119 | 886.7 (ss_hot) | extracted macro | met |
+| zt_step | >= 11 and <= 13 | dB | 12.21 | 12.32 (ff_cold) | extracted macro | met |
+| zt_step_mismatch | >= 11 and <= 13 | dB | see worst | 12.33 (tt sample 9) | extracted macro | met |
+| noise | <= 200 | nA | 31.93 | 35.99 (ff_hot) | extracted macro | met |
+| s22_high | <= -10 | dB | -20.32 | -13.99 (ff_cold) | extracted macro | met |
+| s22_low | <= -10 | dB | -20.32 | -13.99 (ff_cold) | extracted macro | met |
+| wake | <= 100 | ns | 9.022 | 9.664 (ss_cold) | extracted macro | met |
+| supply | <= 8 | mA | 6.505 | 6.505 (tt) | extracted macro | met |
 | follower_bias | >= 50 | % | 100.6 | 56.72 (ss_cold_rlow) | extracted leaves | met |
-| follower_bias_mismatch | >= 50 | % | see worst | 98.85 (tt sample 23) | extracted leaves | met |
+| follower_bias_mismatch | >= 50 | % | see worst | 98.88 (tt sample 23) | extracted leaves | met |
 | out_level | reported | mV | 1.48 | -121.5 (ss_cold_rlow) to 99.68 (ff_hot) | extracted leaves | reported |
-| out_level_mismatch | reported | mV | see worst | -5.728 to 8.231 (tt, 3sigma of 30 samples) | extracted leaves | reported |
-| stability_high | >= 45 | deg | 82.4 | 82 (ss_hot) | extracted leaves | met |
-| stability_low | >= 45 | deg | 69.5 | 69.31 (ss_cold_rlow) | extracted leaves | met |
+| out_level_mismatch | reported | mV | see worst | -5.759 to 7.888 (tt, 3sigma of 30 samples) | extracted leaves | reported |
+| stability_high | >= 45 | deg | 82.36 | 81.96 (ss_hot) | extracted leaves | met |
+| stability_low | >= 45 | deg | 69.38 | 69.2 (ss_cold_rlow) | extracted leaves | met |
 | startup | >= 10 | uA | 40.12 | 23.72 (ss_cold) | extracted leaves | met |
-| model_agreement | <= 10 | % | 0.2688 | 1.252 (ss_hot) | model of the extracted leaves | met |
+| model_agreement | <= 10 | % | 0.2521 | 1.295 (ss_hot) | model of the extracted leaves and macro | met |
 | logic_failures | <= 0 |  | 0 | 0 (tt) | RTL | met |
-| setup_slack | >= 0 | ns | 1.63 | 1.63 (tt) | routed controller | met |
-| hold_slack | >= 0 | ns | 0.1937 | 0.1937 (tt) | routed controller | met |
+| setup_slack | >= 0 | ns | 0.5015 | 0.5015 (tt) | routed controller | met |
+| hold_slack | >= 0 | ns | 0.207 | 0.207 (tt) | routed controller | met |
 | flow_drc | <= 0 |  | 0 | 0 (tt) | routed controller | met |
-| overshoot_high | <= 10 | % | 0.4437 | 1.875 (ss_hot) | extracted leaves | stretch, met |
-| overshoot_low | <= 10 | % | 2.037 | 4.2 (ss_hot) | extracted leaves | stretch, met |
-| powerdown | <= 2 | uA | see worst | 0.7237 (ff_hot) | extracted leaves | stretch, met |
+| overshoot_high | <= 10 | % | 0.4672 | 1.916 (ss_hot) | extracted macro | stretch, met |
+| overshoot_low | <= 10 | % | 2.387 | 4.585 (ss_cold_rlow) | extracted macro | stretch, met |
+| powerdown | <= 2 | uA | see worst | 0.1305 (ff_hot) | extracted macro | stretch, met |
 | m2_headroom | >= 300 | mV | 751.6 | 552.9 (ss_cold_rlow) | extracted leaves | met |
 | pin_level | >= 300 | mV | 571.5 | 448.5 (ss_cold_rlow) | extracted leaves | met |
 | sink_current | >= 3 | mA | 4.72 | 4.128 (ss_hot) | extracted leaves | met |
-| sink_settle | <= 60 | ns | 10.76 | 12.6 (ss_hot) | extracted leaves | met |
+| sink_settle | <= 60 | ns | 10.16 | 11.73 (ss_hot) | extracted leaves | met |
 | trip_level | >= 25 and <= 60 | uA | 40.75 | 33.75 (ss_hot) | extracted leaves | met |
-| trip_level_mismatch | >= 25 and <= 60 | uA | see worst | 34.76 (tt sample 26) | extracted leaves | met |
+| trip_level_mismatch | >= 25 and <= 60 | uA | see worst | 32.76 (tt sample 7) | extracted leaves | met |
 | light_level | >= 10 and <= 30 | uA | 19.24 | 15.74 (ss_hot) | extracted leaves | met |
-| light_level_mismatch | >= 10 and <= 30 | uA | see worst | 13.64 (tt sample 17) | extracted leaves | met |
+| light_level_mismatch | >= 10 and <= 30 | uA | see worst | 15.25 (tt sample 12) | extracted leaves | met |
 | trip_order | >= 0 | uA | 21.51 | 18.01 (ss_hot) | extracted leaves | met |
-| trip_order_mismatch | >= 0 | uA | see worst | 15.34 (tt sample 6) | extracted leaves | met |
+| trip_order_mismatch | >= 0 | uA | see worst | 16.47 (tt sample 7) | extracted leaves | met |
 | trip_linear | <= 0.8 |  | 0.3917 | 0.4218 (ff_hot) | extracted leaves | met |
 | low_range_linear | >= 300 | uA | 427.1 | 368.6 (ss_hot) | extracted leaves | met |
 | clamp_high | <= 1.95 | V | 1.786 | 1.85 (ss_cold) | extracted leaves | met |
 | clamp_low | <= 1.95 | V | 1.361 | 1.482 (ss_cold) | extracted leaves | met |
 | clamp_leak | <= 1 | uA | 0.004878 | 0.06867 (ss_hot) | extracted leaves | met |
-| auto_errors | <= 0 |  | 0 | 0 (tt) | extracted leaves | met |
-| auto_errors_fast | <= 0 |  | 0 | 0 (tt) | extracted leaves | met |
-| auto_range | <= 0 |  | 0 | 0 (tt) | extracted leaves | met |
-| auto_range_fast | <= 0 |  | 0 | 0 (tt) | extracted leaves | met |
-| auto_input | <= 1.95 | V | 1.792 | 1.856 (ss_cold) | extracted leaves | met |
-| auto_input_fast | <= 1.95 | V | 1.792 | 1.856 (ss_cold) | extracted leaves | met |
-| detector_supply | <= 0.3 | mA | 0.2133 | 0.2564 (ff_cold) | extracted leaves | met |
+| auto_errors | <= 0 |  | 0 | 0 (tt) | extracted macro | met |
+| auto_errors_fast | <= 0 |  | 0 | 0 (tt) | extracted macro | met |
+| auto_range | <= 0 |  | 0 | 0 (tt) | extracted macro | met |
+| auto_range_fast | <= 0 |  | 0 | 0 (tt) | extracted macro | met |
+| auto_input | <= 1.95 | V | 1.787 | 1.851 (ss_cold) | extracted macro | met |
+| auto_input_fast | <= 1.95 | V | 1.787 | 1.851 (ss_cold) | extracted macro | met |
+| detector_supply | <= 0.3 | mA | 0.2407 | 0.2968 (ff_cold) | extracted macro | met |
+| steps_aborted | <= 0 |  | 0 | 0 (tt) | extracted macro | met |
+| steps_errors | <= 0 |  | 0 | 0 (tt) | extracted macro | met |
 | flow_synth_failures | <= 0 |  | 0 | 0 (tt) | synthesised controller | met |
 | flow_routed_failures | <= 0 |  | 0 | 0 (tt) | routed controller | met |
-| flow_current | <= 50 | uA | 20.26 | 20.26 (tt) | routed controller | met |
+| flow_netlist_current | <= 0 |  | 0 | 0 (tt) | routed controller | met |
+| flow_limits | <= 0 |  | 0 | 0 (tt) | routed controller | met |
+| flow_current | <= 50 | uA | 15.24 | 15.24 (tt) | routed controller | met |
 
-Figures from the whole run `make check` (`signoff run signoff/tia.toml`) at commit b68cda1, with tia_amp, tia_bias, tia_buffer, tia_clamp, tia_range_detect extracted (with tia_range_switch drawn inside); tia_range_ctrl schematic.
+Figures from the whole run `make check` (`signoff run signoff/tia.toml`) of .ci/run on a clean clone of commit 6d2c6e7, with tia, tia_amp, tia_bias, tia_buffer, tia_clamp, tia_range_detect extracted (with tia_range_ctrl, tia_range_switch drawn inside).
 
 Four planted faults run with signoff/tia.toml, each a patch that signoff
 applies to a copy. Three are slips in the leaves' layout scripts:
@@ -279,8 +283,8 @@ and LVS catches it.
 | detect_enable | controller's left edge to the detector | under 20 | 19.4 |
 | out | buffer to the right edge, 1.4 um of metal3 | 7 mA at 85 C | 6.7 |
 
-The wiring figures are the `wiring` bench of signoff/tia_top.toml in `make
-check` at commit 6240f21, from the macro's extraction (capacitance only);
+The wiring figures are the `wiring` bench of signoff/tia_top.toml in the whole run of .ci/run on
+a clean clone of commit 6d2c6e7, from the macro's extraction (capacitance only);
 on the controller's nets they include its own routing, which has no
 extraction of its own. The same figures, as capacitors to ground
 (build/extracted/macro_loads.inc), load the leaves in the benches that keep
@@ -305,13 +309,14 @@ least 62), and every check of tia_top ends SIGNOFF PASS in the same run.
 |---|---|---|---|---|---|---|---|---|
 | tia_amp (with tia_range_switch) | 137.0 x 34.4 | 4712 | 418 | signoff/tia_amp.toml | amp_zt, dBohm | >= 69 | 73.36 | 71.98 (ff_cold) |
 | tia_buffer | 91.9 x 11.5 | 1055 | 164 | signoff/tia_buffer.toml | buffer_rout, ohm | 30 to 70 | 41.55 | 34.96 (ff_cold) |
-| tia_bias | 79.2 x 51.5 | 4077 | 605 | signoff/tia_bias.toml | tracking_current, uA | 350 to 600 | 471.9 | 542.5 (ff_cold) |
+| tia_bias | 79.2 x 51.5 | 4077 | 602 | signoff/tia_bias.toml | tracking_current, uA | 350 to 600 | 471.9 | 542.5 (ff_cold) |
 | tia_clamp | 4.1 x 7.8 | 31.9 | 6.9 | signoff/tia_clamp.toml | clamp_current, mA | >= 0.7 | 0.823 | 0.723 (ss_cold) |
 | tia_range_detect | 86.3 x 35.8 | 3088 | 269 | signoff/tia_range_detect.toml | detect_gap, mV | 50 to 150 | 102.2 | 112.9 (ss_cold) |
 
 Areas and wiring capacitances are the LVS and extraction figures
 (CELL.area_um2, CELL.wiring_fF) and the rows are on the extracted layouts,
-all from the configurations' runs in `make check` at commit 6240f21. Each
+all from the configurations' runs in .ci/run on a clean clone of commit
+6d2c6e7. Each
 configuration runs DRC in KLayout and Magic, LVS, extraction (capacitance
 only) and its one row at the five corners of the specification. In
 signoff/tia.toml every leaf and the macro have their `layout` key, so every
@@ -513,7 +518,30 @@ cells/tia_range_ctrl_cosim.spice for quick schematic runs (`signoff sim
 signoff/tia.toml BENCH -D ctrl_view=tia_range_ctrl_cosim` after `make
 logic`).
 
-FLOW_TABLE
+From the flow bench of .ci/run on a clean clone of commit 6d2c6e7:
+
+| figure | value | source |
+|---|---|---|
+| setup slack | 0.50 ns | ss_100C_1v60, routed with SPEF |
+| hold slack | 0.21 ns | ff_n40C_1v95, routed with SPEF |
+| DRC violations | 0 | the detailed router's count |
+| slew and capacitance violations | 0 | slow, fast and hot corners, range_sel and range_state within 200 ps included |
+| cells | 52 | fill and tap cells left out |
+| cell area | 669.4 um2 | |
+| power at 200 MHz while deciding | 29.7 uW (15.2 uA) | ff_100C_1v95 |
+| leakage | 846 nW (0.43 uA) | ff_100C_1v95 |
+| testbench failures, synthesised netlist | 0 | |
+| testbench failures, routed netlist | 0 | |
+| committed netlist differs from the routed one | 0 | netlist_stale |
+
+The power is OpenSTA's with its default input activity and the clock at
+every register, as while the controller decides; the leakage does not depend
+on the clock. These figures stay as a cross-check: the IP's supply and
+power-down benches now run on the macro, with the controller as its
+transistors, so its current is in them. In power-down the whole macro reads
+0.130 uA at ff_hot in the same run, controller included, where the flow's
+Liberty leakage alone is 0.43 uA at its nearest corner (100 C, 1.95 V). The
+GDS in build/flow is built and never committed.
 
 ## Set up and run
 
@@ -539,8 +567,32 @@ idle. It prints each configuration's log, the tests' output and
 signoff/pending, and fails if the tests fail or a configuration ends other
 than PASS or OPEN. While designing, `make sim BENCH=ac CORNER=tt` runs one
 bench at one corner. `.ci/run` prints the time that `make check` took:
-521 s on 8 cores at commit b68cda1, of which signoff/tia.toml took 495 s
-(457 s for its rows and 38 s for its faults).
+1265 s (21 min) on 8 cores for a clean clone of commit 6d2c6e7 with an empty
+HOME, of which signoff/tia.toml took 1090 s for its rows and 62 s for its
+faults. The earlier run at commit b68cda1, before the macro, took 521 s.
+
+Each transient bench was given a budget of about 4 core-minutes a corner.
+The slowest run of each bench in that CI run, from the run folders' file
+times, while eight runs shared the eight cores:
+
+| bench | view | slowest run (s) | corner |
+|---|---|---|---|
+| auto_burst_fast | macro | 313 | ff_cold |
+| steps | macro (five ngspice runs in one) | 287 | ss_hot |
+| auto_burst | macro | 270 | ff_cold |
+| burst | macro | 172 | ff_cold |
+| trip | leaves | 76 | ff_cold |
+| flow | routed controller | 70 | ff_cold |
+| wake | macro | 54 | tt |
+| step | macro | 53 | ss_cold |
+| ac | macro | 28 (and 137 s for 30 mismatch samples) | ff_cold |
+| model | leaves and macro | 24 | ff_cold |
+| threshold | leaves | 19 (and 182 s for 30 mismatch samples) | ff_cold |
+| s22, supply, powerdown, startup, noise, dc, logic, loop | | 11 or less | |
+
+Three benches pass 240 s at their slowest corner under that load:
+auto_burst_fast, steps and auto_burst. At tt with four benches at once,
+auto_burst took 224 s and auto_burst_fast 217 s.
 
 `make logic` builds the controller's d_cosim view,
 build/logic/tia_range_ctrl.so, with Verilator through ngspice's vlnggen
