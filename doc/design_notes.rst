@@ -581,3 +581,14 @@ supply current before light and after the lock, reads 0.297 mA at ff_cold
 against the row's 0.3 mA (0.256 mA with the ten-burst plan before the
 macro). The figure now also holds the controller's own current while it
 decides, which the d_cosim view did not draw.
+
+The macro's LEF pins and the wiring bench
+-----------------------------------------
+
+The first LEF check of tia_top found clk, auto_range, range_low and
+range_state off their metal2: the macro's carry-up of each pin started
+0.1 um above the controller's pin shape, and Magic's port took in the pin
+shape too. The carry-up now starts at the pin shape's bottom. The first
+wiring rows failed because the bench printed the same figures at every
+corner without reading the corner's header; a capacitance-only extraction
+has no corner, so the bench says so with no_corners.

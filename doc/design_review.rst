@@ -217,7 +217,7 @@ item stands in signoff/pending.
      - DIE_AREA, CORE_AREA and flow/pins.tcl fix them. layout/tia.py holds
        the pin centres it is drawn to and reads the routed DEF, and stops on
        any pin or die that differs.
-     - tests/test_macro_pins.py (a pin moved in a copy of the DEF stops the
+     - tests/test_macro_pins.py (a pin moved in a DEF of the routed form stops the
        build); tia_top's DRC and LVS.
    * - M3
      - The macro has no loop break, no separate buffer supplies and no

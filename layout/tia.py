@@ -9,10 +9,8 @@ from pathlib import Path
 import klayout.db as kdb
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from sky130_draw import (CURRENT_LIMIT, TCL_HEAD, Box, Drawing, magic_command, snap, width_for,  # noqa: E402
-                         write_png)
+from sky130_draw import TCL_HEAD, Box, Drawing, magic_command, width_for, write_png  # noqa: E402
 
-ROOT = Path(__file__).resolve().parents[1]
 LEAVES = ["tia_amp", "tia_clamp", "tia_buffer", "tia_bias", "tia_range_detect"]
 CONTROLLER = "tia_range_ctrl"
 FLOW_RESULTS = Path("build/flow/results/sky130hd/tia_range_ctrl/base")
@@ -161,9 +159,14 @@ class Macro:
             self.draw.rect(f"via{level}", inner.x0, inner.y0, inner.x1, inner.y1)
 
 
+def origin(box, at):
+    """Where a leaf's own origin lands when its box's lower-left corner is placed at at."""
+    return at[0] - box.x0, at[1] - box.y0
+
+
 def placed(ports, at, box, name):
     """A leaf port's points moved to the leaf's place."""
-    dx, dy = at[0] - box.x0, at[1] - box.y0
+    dx, dy = origin(box, at)
     return [(layer, round(x + dx, 3), round(y + dy, 3)) for layer, x, y in ports[name]]
 
 
@@ -177,7 +180,6 @@ def port(parts, leaf, name, edge):
 def build(parts, pins, stripes):
     macro = Macro()
     draw = macro.draw
-    amp_box, _, _ = parts["tia_amp"]
     controller = CONTROLLER_AT
 
     def pin(name):
@@ -185,7 +187,7 @@ def build(parts, pins, stripes):
         return Box(box.x0 + controller[0], box.y0 + controller[1], box.x1 + controller[0], box.y1 + controller[1])
 
     # rings, open around the in pin
-    _, in_x, in_y = port(parts, "tia_clamp", "in", "left")
+    _, _, in_y = port(parts, "tia_clamp", "in", "left")
     gap = (in_y - IN_GAP, in_y + IN_GAP)
     for layer in ("m4", "m5"):
         draw.rect(layer, 0, 0, WIDTH, RING)
@@ -250,7 +252,6 @@ def build(parts, pins, stripes):
         macro.h("m3", x - W / 2, box.x1 + 0.4, box.yc)
         macro.v("m3", x, GAP_ROW[net], box.yc + W / 2)
         macro.stack(x, GAP_ROW[net], 2, 3)
-
 
     # out: the buffer's metal3 lead to the right edge; the right channel bridges it on metal4
     _, out_x, out_y = port(parts, "tia_buffer", "out", "right")
@@ -459,8 +460,7 @@ def main(argv=None):
 
     macro = build(parts, pins, stripes)
     wiring = write_wiring(macro.draw, args.out)
-    placements = [(args.out / f"{leaf}.gds", leaf, (parts[leaf][2][0] - parts[leaf][0].x0,
-                                                    parts[leaf][2][1] - parts[leaf][0].y0)) for leaf in LEAVES]
+    placements = [(args.out / f"{leaf}.gds", leaf, origin(parts[leaf][0], parts[leaf][2])) for leaf in LEAVES]
     placements.append((args.flow / "6_final.gds", CONTROLLER, CONTROLLER_AT))
     gds = args.out / "tia.gds"
     assemble(placements, wiring, gds)

@@ -265,6 +265,7 @@ def test_compose_reads_leaf_labels_on_the_flat_macro(tmp_path):
     assert "let s2_v = v(xdut.xamp_s2)" in lines
     hierarchical = tmp_path / "leaves.spice"
     hierarchical.write_text(".subckt tia in out range_low power_down auto_range clk range_state vdd vss\n"
-                            "xamp in in amp_out range_sel power_down vdd vss tia_amp\n.ends tia\n")
+                            "xamp in in amp_out range_sel power_down vdd vss tia_amp\n.ends tia\n"
+                            ".subckt tia_amp in feedback amp_out range_low power_down vdd vss\n.ends tia_amp\n")
     lines = blocks.compose("benches/model/closed.sp", "/h.spice", hierarchical).splitlines()
     assert "let s2_v = v(xdut.xamp.s2)" in lines

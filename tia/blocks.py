@@ -42,25 +42,25 @@ SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
 ENDS = re.compile(r"^\s*\.ends\b", re.IGNORECASE)
 
 
-def defined_subckts(netlist):
-    """Names of the subcircuits a netlist defines."""
-    return {match.group(1).lower() for line in Path(netlist).read_text().splitlines()
-            if (match := SUBCKT.match(line))}
+def defined_subckts(lines):
+    """Names of the subcircuits that netlist lines define."""
+    return {match.group(1).lower() for line in lines if (match := SUBCKT.match(line))}
 
 
 PROBE = re.compile(r"v\(xdut\.(\w+)\.(\w+)\)")
 
 
-def flat_top(netlist):
-    """Whether the netlist's top cell tia is flat, the macro's extraction, with no leaf instances."""
+def flat_top(lines, defined):
+    """Whether the netlist's top cell tia instantiates none of its other subcircuits (the macro's extraction)."""
     inside = False
-    for line in Path(netlist).read_text().splitlines():
+    for line in lines:
         match = SUBCKT.match(line)
+        words = line.split()
         if match:
             inside = match.group(1).lower() == "tia"
         elif inside and ENDS.match(line):
             return True
-        elif inside and line.split()[:1] and line.split()[0].lower() in ("xamp", "xbuf", "xbias", "xdetect"):
+        elif inside and words and words[0][0] in "Xx" and words[-1].lower() in defined:
             return False
     return False
 
@@ -97,9 +97,10 @@ def compose(deck, header, netlist, params=None):
         body[index] = line
     if params:
         raise MeasurementError(f"{deck} has no .param for {', '.join(params)}")
-    defined = defined_subckts(netlist)
+    cells = Path(netlist).read_text().splitlines()
+    defined = defined_subckts(cells)
     body = drop_subckts(body, defined)
-    if "tia" in defined and flat_top(netlist):
+    if "tia" in defined and flat_top(cells, defined):
         # a net labelled inside a drawn leaf keeps its name in the macro's
         # flat extraction as LEAF_NET, so xdut.xamp.s2 becomes xdut.xamp_s2
         body = [PROBE.sub(r"v(xdut.\1_\2)", line) for line in body]

@@ -261,7 +261,7 @@ that cross it.
 The controller's pins are fixed in the flow (flow/pins.tcl), and
 layout/tia.py checks each pin centre and the die in the routed DEF against
 the places it is drawn to and stops when one has moved (the test
-tests/test_macro_pins.py moves a pin in a copy of the DEF).
+tests/test_macro_pins.py moves a pin in a DEF of the same form).
 
 signoff/tia_top.toml signs the macro off: DRC in KLayout and Magic, LVS
 against cells/tia.spice with the leaves' schematics and the controller's

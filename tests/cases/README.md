@@ -18,6 +18,4 @@
 
 `steps_clean.sp`, `steps_short.sp`, `steps_error.sp` and `steps_too_small.sp` are decks for the runner of the step bench, each with the bench's tmax and tstop parameters. The first sends the burst pattern through a 300 ps RC and runs through with no bit error. The second runs cleanly but stops at half of tstop, the third names a model that does not exist, and in the fourth a current source flips with the voltage of its own node, so ngspice stops with "timestep too small" at node a. Each of the last three must count as an aborted run.
 
-`controller_pins.def` is the header and PINS section of the routed controller's 6_final.def, as flow/pins.tcl places them; the macro's layout script reads its pin centres, and a test moves one pin in a copy and expects the build to stop.
-
 `wiring_macro.spice` and `wiring_leaf_a.spice` are small capacitor netlists for tia/wiring.py: the macro holds 4.5 fF on in (a capacitor with both ends on in counts for nothing), the leaf 2 fF on its port, so the wiring added is 2.5 fF.
