@@ -5,9 +5,9 @@ The IP turns the current of an off-chip photodiode into a voltage on a
 DC-coupled 50 ohm pin, for the receiver of a burst-mode optical link in
 SKY130. It gives 67 dBohm and 450 MHz at the typical corner in its high
 range, has a low range 12 dB lower for strong bursts, and powers down between
-bursts to under 1 uA, waking in about 10 ns. It draws 6.5 mA from a single
-1.71 to 1.89 V supply and uses only 1.8 V transistors, res_high_po resistors
-and MIM capacitors. The range is set by a pin or, in the automatic mode,
+bursts to 0.13 uA at ff_hot and at most 1.24 uA over the corners (ss_hot),
+waking in about 10 ns. It draws 6.5 mA from a single 1.71 to 1.89 V supply
+and uses only 1.8 V transistors, res_high_po resistors and MIM capacitors. The range is set by a pin or, in the automatic mode,
 picked by the IP itself from each burst's preamble.
 
 The amplifier is a CMOS Kukielka multiple-feedback stage. A common-source
@@ -741,14 +741,21 @@ window of six clocks open. If over is high at any moment in the window, even
 for a single bit between clock edges, range_sel goes to the low range at
 once. At the end of the window the range is locked until the next
 power-down, the comparators are switched off and the controller's clock is
-stopped, so neither moves during the payload.
+stopped. When the preamble trips light, neither moves during the payload.
+
+Light is a DC threshold. For a burst whose peak is near or under the light
+trip, a 2.5 ns bit of the 1010 preamble may not reach it, and the burst may
+trip light only on the payload's runs of ones, or never. The clock and the
+comparators then run on into the payload, or through it, and the range
+stays high, because over trips at least 16 uA above light (trip points
+below).
 
 The decision window is the one time the controller switches next to a
-burst: its clock runs from release until the lock, six clocks after light
-arrives, while the preamble comes in, and is held still for the whole
-payload. Coupling
-through the substrate from those edges into the input is not simulated,
-because the extraction holds capacitance only. The macro's layout is its
+burst whose preamble trips light: its clock runs from release until the
+lock, six clocks after light, while the preamble comes in, and is held
+still for the whole payload. Coupling through the substrate from those
+edges into the input is not simulated, because the extraction holds
+capacitance only. The macro's layout is its
 mitigation: the controller sits in the corner farthest from the input,
 about 100 um from M1 and 120 um from the in pin, inside a ring of substrate taps tied to
 vss, with its own supply straps to the rings.
@@ -760,14 +767,20 @@ A burst must keep to this format, which is what the automatic benches run:
 
    * - Item
      - Requirement
+   * - Power-up
+     - power_down high for at least 40 ns after vdd is up, before the first
+       automatic burst. The controller has no power-on reset, and its flops
+       and latches are cleared only while power_down is high or auto_range
+       is low.
    * - Power-down between bursts
      - At least 40 ns with power_down high. It clears the decision.
    * - auto_range
      - Changed only while power_down is high.
    * - Clock
      - 100 to 200 MHz at clk, running from power-down release until the
-       lock. It may run on in power-down and in the manual mode, where the
-       clock receiver is gated off.
+       lock, which for a burst near or under the light trip comes in the
+       payload or never. It may run on in power-down and in the manual
+       mode, where the clock receiver is gated off.
    * - Preamble
      - 64 bits of 1010 at 400 Mb/s (160 ns), from the first light. Light may
        come at release or any time later.
@@ -775,11 +788,14 @@ A burst must keep to this format, which is what the automatic benches run:
      - After the preamble. The range does not change in it.
    * - range_state
      - Shows the range in use. It is final once the window has closed:
-       120 ns after release at 100 MHz (60 ns at 200 MHz) when light comes
-       at release, and within 70 ns of light (35 ns) when it comes later.
+       120 ns after release at 100 MHz (60 ns at 200 MHz) when the preamble
+       trips light at release, and within 70 ns of light (35 ns) when it
+       trips light later. A burst near or under the light trip stays in the
+       high range.
 
-Decision timing, counted in clock edges after power-down release, from the
-controller's source and its testbench:
+Decision timing, counted in clock edges after power-down release from the
+light comparator's output, from the controller's source and its testbench,
+where light is an ideal stimulus:
 
 .. list-table::
    :header-rows: 1
@@ -807,9 +823,9 @@ controller's source and its testbench:
 
 Over is caught by a latch while the window is open, and range_sel follows
 within the comparator's delay (0.8 to 1.1 ns on plain transient runs of the
-detector while sizing it) and the buffers. With light at release the lock
-comes 110 to 120 ns after release at 100 MHz, so the low range has at least
-40 ns to settle before the payload.
+detector while sizing it) and the buffers. When the preamble trips light at
+release, the lock comes 110 to 120 ns after release at 100 MHz, so the low
+range has at least 40 ns to settle before the payload.
 
 The trip points below come from the threshold bench, a DC sweep of the
 photocurrent to 120 uA in 0.5 uA steps in the manual high range with the
@@ -953,8 +969,17 @@ The ss_hot and ss_cold figures are higher than the fast corners' and come
 with the routed controller: the powerdown bench in the manual mode reads the
 same 1.24 uA at ss_hot with every cell from its schematic (``signoff sim
 signoff/tia.toml powerdown --corner ss_hot --schematic``), against 0.0115 uA
-with the earlier d_cosim controller. ngspice warns of a negative Eta0 in
-the kit's slow models there. The device that draws it was not found.
+with the earlier d_cosim controller. Nearly all of it is drawn by the two
+delay cells of the routed controller (sky130_fd_sc_hd__dlygate4sd3_1), one
+on power_down and one on an inner net. Each holds a pfet_01v8_hvt of
+w = 0.42 um and l = 0.5 um that is off with the whole supply across it in
+either input state, and the kit's ss model of that device leaks far more
+than its tt and ff models. An operating point of
+one such cell alone from the kit's SPICE netlist, in plain ngspice with the
+kit's ss models at 1.71 V and ngbehavior=hsa as in signoff's runs, reads
+0.618 uA at 85 C and 0.052 uA at -40 C in either input state, so the two
+cells account for the powerdown bench's 1.24 uA at ss_hot and 0.105 uA at
+ss_cold.
 
 Model
 -----
@@ -1193,9 +1218,10 @@ the pin. The supply gain is v(out)/v(vdd) with the AC source on the IP's vdd
 and the photodiode's cathode on its own supply. It is flat from 1 MHz up and
 is the same in both ranges, so supply decoupling at the IP matters more than
 the range. PSRR is taken here as the transimpedance over the supply gain,
-20 log10 of |Zt| in ohm less the supply gain in dB: at 73 dB, 1 mV on vdd
-moves the pin as much as 0.22 uA of photocurrent in the high range. Both are
-the worst over 1 to 250 MHz, which at every corner is at 1 MHz.
+20 log10 of the magnitude of Zt in ohm less the supply gain in dB: at 73 dB,
+1 mV on vdd moves the pin as much as 0.22 uA of photocurrent in the high
+range. Both are the worst over 1 to 250 MHz, which at every corner is at
+1 MHz.
 
 .. list-table::
    :header-rows: 1

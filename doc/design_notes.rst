@@ -569,9 +569,10 @@ With the routed controller in the IP, the powerdown bench reads 1.24 uA at
 ss_hot and 0.105 uA at ss_cold, against 0.130 uA at ff_hot and 0.0115 uA
 at ss_hot with the earlier d_cosim controller. The same 1.24 uA comes with
 every cell from its schematic, so it belongs to the controller's kit cells,
-not to the macro's wiring. The row powerdown, at ff_hot, holds; the device
-that draws the current was not found, and ngspice warns of a negative Eta0
-in the kit's slow models.
+not to the macro's wiring. Later it was traced to the controller's two
+sky130_fd_sc_hd__dlygate4sd3_1 cells, whose long pfet_01v8_hvt leaks in the
+kit's ss model (datasheet, section "Supply current of the automatic mode").
+The row powerdown, at ff_hot, holds, so no fix was taken.
 
 detector_supply closer to its limit
 -----------------------------------

@@ -4,9 +4,10 @@ Design review
 The plan was reviewed against the specification before design work, by
 working concrete cases through it at the worst corners. Its automatic range
 decision was read against the specification and the built circuit by one
-reader before that mode was designed (findings A1 to A4), and the plan of
-the macro before it was assembled (M1 to M5). The findings, the
-fixes taken and the test or run that covers each are below. Severity is
+reader before that mode was designed (findings A1 to A4) and again on the
+macro (A5), and the plan of the macro before it was assembled (M1 to M5).
+The findings, the fixes taken and the test or run that covers each are
+below. Severity is
 "blocking" where a binding row would fail and "minor" where a row still
 holds. "Not yet run" means the covering test is still to be built and the
 item stands in signoff/pending.
@@ -198,6 +199,12 @@ item stands in signoff/pending.
        range_state's drivers for 35 and 50 fF within 200 ps.
      - tia_top's LVS; the flow bench's limit_violations; every bench that
        instantiates the top runs on the macro's extraction.
+   * - A5
+     - At power-up in the automatic mode with power_down low, the controller
+       has no reset and may lock the first burst in either range.
+     - minor
+     - Power-up needs 40 ns of power_down high.
+     - No bench; the burst format states it.
    * - M1
      - LVS of the macro against the synthesised netlist or the d_cosim view
        fails, because the flow adds port buffers, a clock tree and repair

@@ -16,7 +16,10 @@ each burst's preamble. It wakes in the high range, and two comparators on
 amp_out (tia_range_detect) tell a small controller (logic/tia_range_ctrl.sv)
 when light has arrived and when the burst is strong enough to need the low
 range. The controller decides within six clocks of light, holds the range
-until the next power-down and then stops its clock and the comparators. An
+until the next power-down and then stops its clock and the comparators. A
+burst whose peak is near or under the light trip may trip light only in its
+payload, or never, and stays in the high range with the clock and the
+comparators running (datasheet, section "Automatic range decision"). An
 input clamp (tia_clamp) keeps the input under 1.95 V while a strong burst
 still meets the high range. With auto_range at 0 the IP works exactly as the
 manual part, and every row of the specification is measured in that mode.
