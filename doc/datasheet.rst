@@ -7,8 +7,9 @@ SKY130. It gives 67 dBohm and 450 MHz at the typical corner in its high
 range, has a low range 12 dB lower for strong bursts, and powers down between
 bursts to 0.13 uA at ff_hot and at most 1.24 uA over the corners (ss_hot),
 waking in about 10 ns. It draws 6.5 mA from a single 1.71 to 1.89 V supply
-and uses only 1.8 V transistors, res_high_po resistors and MIM capacitors. The range is set by a pin or, in the automatic mode,
-picked by the IP itself from each burst's preamble.
+and uses only 1.8 V transistors, res_high_po resistors and MIM capacitors.
+The range is set by a pin or, in the automatic mode, picked by the IP itself
+from each burst's preamble.
 
 The amplifier is a CMOS Kukielka multiple-feedback stage. A common-source
 input stage (M1) drives a second stage (M2) that has local shunt feedback
@@ -974,9 +975,9 @@ delay cells of the routed controller (sky130_fd_sc_hd__dlygate4sd3_1), one
 on power_down and one on an inner net. Each holds a pfet_01v8_hvt of
 w = 0.42 um and l = 0.5 um that is off with the whole supply across it in
 either input state, and the kit's ss model of that device leaks far more
-than its tt and ff models. An operating point of
-one such cell alone from the kit's SPICE netlist, in plain ngspice with the
-kit's ss models at 1.71 V and ngbehavior=hsa as in signoff's runs, reads
+than its tt and ff models. An operating point of one such cell alone from
+the kit's SPICE netlist, in plain ngspice with the kit's ss models at 1.71 V
+and ngbehavior=hsa as in signoff's runs, reads
 0.618 uA at 85 C and 0.052 uA at -40 C in either input state, so the two
 cells account for the powerdown bench's 1.24 uA at ss_hot and 0.105 uA at
 ss_cold.
